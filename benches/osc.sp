@@ -27,7 +27,7 @@ xdut vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk ready lasosc
 
 * clk load: 50 ff and one kit inverter
 cclk clk 0 50f
-xload clk clkb vdd 0 sg13g2_inv_1
+xload clkb clk vdd 0 sg13g2_inv_1
 
 * replica of a reference capacitor unit for its threshold voltage
 xvth 0 gvth 0 0 sg13_lv_nmos w=10u l=9.5u
@@ -35,10 +35,11 @@ vgvth gvth 0 0.6
 
 .tran 2n 41u
 .control
-save v(xdut.phi) v(clk) v(ready) v(xdut.ca) v(xdut.cb) v(xdut.v_hi) v(xdut.v_lo) i(vdd) v(en)
+save v(vdd) v(xdut.phi) v(clk) v(ready) v(xdut.ca) v(xdut.cb) v(xdut.v_hi) v(xdut.v_lo) i(vdd) v(en)
 run
+echo "conditions: temp $temp C, vdd $&v(vdd)[0] V, code 64, from power-down"
 let vth_cap = @n.xvth.nsg13_lv_nmos[vth]
-print vth_cap
+print vth_cap > vth_cap.txt
 write osc.raw v(xdut.phi) v(clk) v(ready) v(xdut.ca) v(xdut.cb) v(xdut.v_hi) v(xdut.v_lo) i(vdd) v(en)
 .endc
 .end

@@ -15,7 +15,7 @@ xbdpd i_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xotad vdd vss i_b d1 i_r1_snk i_r1_src en ota_diode
 xotam vdd vss i_b d3 d1 gp en ota_mirror
 xccd i_r1_src d1 cap_cmim w=60u l=60u           ; 5.4 pf miller from the ota output to d1, 74 deg at 63 khz
-xcgp vdd gp vdd vdd sg13_lv_pmos w=40u l=40u     ; 19 pf on gp keeps the mirror loop at 100 khz, under the diode loop's peaking
+xcgp vdd gp vdd vdd sg13_lv_pmos w=50u l=50u     ; 30 pf on gp keeps the mirror loop under the diode loop, 60 deg at ss
 
 * discharge current mirror
 xdd i5 i5 vss vss sg13_lv_nmos w=10u l=20u      ; 200 um2 each for 0.3 % matching

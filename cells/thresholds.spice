@@ -27,11 +27,15 @@ xpd2 pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * v_hi buffer: pass device, standing sink, compensation
 xpass v_hi pg vdd vdd sg13_lv_pmos w=8u l=0.5u     ; sources the 100 ua recharge peak with 0.2 v of headroom
-xsnka v_hi ib vss vss sg13_lv_nmos w=2u l=4u       ; 4 uA standing current for the pass device's gm
+xsnka v_hi ib vss vss sg13_lv_nmos w=2u l=4u       ; 8 uA standing current in eight units for the pass device's gm
 xsnkb v_hi ib vss vss sg13_lv_nmos w=2u l=4u
 xsnkc v_hi ib vss vss sg13_lv_nmos w=2u l=4u
 xsnkd v_hi ib vss vss sg13_lv_nmos w=2u l=4u
-xcc pg v_hi cap_cmim w=57u l=57u                   ; 5 pf miller, 60 deg with a reference capacitor switched on
+xsnke v_hi ib vss vss sg13_lv_nmos w=2u l=4u
+xsnkf v_hi ib vss vss sg13_lv_nmos w=2u l=4u
+xsnkg v_hi ib vss vss sg13_lv_nmos w=2u l=4u
+xsnkh v_hi ib vss vss sg13_lv_nmos w=2u l=4u
+xcc pg v_hi cap_cmim w=65u l=65u                   ; 6.5 pf miller, 60 deg with and without a reference capacitor
 xres vss v_hi vss vss sg13_lv_nmos w=40u l=40u     ; 19 pf reservoir keeps the recharge dip near 20 mv
 xpdhi v_hi enb vss vss sg13_lv_nmos w=1u l=0.13u
 

@@ -1,0 +1,91 @@
+"""Bias start-up on the whole circuit, from an enable step and from a supply ramp with en high.
+
+The two cases run as separate decks, because the co-simulated sequencer allows one d_cosim
+instance per ngspice process.
+"""
+
+import numpy as np
+
+from benches.common import BenchError, Corner, cosim_text, fail, run, trim_sources
+from lasosc import raw
+
+STOP_US = 50
+ENABLE_US = 1.0
+
+# 99 % of the lowest operating supply
+RAMP_START_V = 1.069
+
+DECK = """lasosc bias start-up, {case}
+{header}
+{cells}
+.include cells/cgen.spice
+{cosim}
+.include cells/lasosc.spice
+
+vdd vdd 0 {supply}
+ven enx 0 {enable}
+ren enx en 1k
+{trim}
+xdut vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk ready lasosc
+cclk clk 0 50f
+xload clkb clk vdd 0 sg13g2_inv_1
+
+.tran 5n {stop}u
+.control
+save v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]
+run
+echo "conditions: temp $temp C, code 64, {case}"
+write {name}.raw v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]
+.endc
+.end
+"""
+
+CASES = {
+    "enable": ("enable step at 1 us on a steady supply", "{vdd}",
+               "pwl(0 0 1u 0 1.001u {vdd})"),
+    "ramp": ("20 us supply ramp with en tied high", "pwl(0 0 20u {vdd})",
+             "pwl(0 0 20u {vdd})"),
+}
+
+
+def settling(time, values, start):
+    """Time after start when values last left 1 % of their final value."""
+    values = np.abs(values)
+    outside = np.nonzero(np.abs(values / values[-1] - 1) > 0.01)[0]
+    last = time[outside[-1] + 1] if len(outside) else time[0]
+    return max(0.0, last - start)
+
+
+def main():
+    corner = Corner()
+    corner.conditions(code=64, cases="enable step, 20 us supply ramp with en high")
+    for name, (case, supply, enable) in CASES.items():
+        deck = DECK.format(case=case, header=corner.header, cells=corner.netlist, cosim=cosim_text(),
+                           supply=supply, enable=enable, trim=trim_sources(64), stop=STOP_US, name=name)
+        run(deck, corner.folder, name)
+        plot = raw.read(corner.folder / f"{name}.raw")
+        time = plot.time
+        if name == "enable":
+            start = ENABLE_US * 1e-6
+        else:
+            above = np.nonzero(plot["v(vdd)"] >= RAMP_START_V)[0]
+            if not len(above):
+                raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
+            start = time[above[0]]
+        discharge = plot["@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]"]
+        ptat = plot["@n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]"]
+        ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
+        if not len(ready):
+            raise BenchError(f"{name}: ready never rose in {STOP_US} us")
+        print(f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
+              f"I_R1 sink {abs(ptat[-1]) * 1e6:.4f} uA at the end")
+        print(f"cgen_us = {settling(time, discharge, start) * 1e6:.3f}")
+        print(f"ptat_us = {settling(time, ptat, start) * 1e6:.3f}")
+        print(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))

@@ -1,0 +1,165 @@
+"""Shared pieces of the command benches: run folders, ngspice runs and netlist edits."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The corner that the sign-off tool set in the environment."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError, OSError) as error:
+            fail(f"corner environment incomplete: {error}")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+    def conditions(self, **more):
+        words = [f"corner {self.name}", f"vdd {self.vdd:g} V", f"temp {self.temp:g} C"]
+        words += [f"{key} {value}" for key, value in more.items()]
+        print("# ran at " + ", ".join(words))
+
+    def header_at(self, temp=None, vdd=None):
+        """The corner's header with temperature and supply moved for a grid point."""
+        text = self.header
+        if temp is not None:
+            text = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", text)
+        if vdd is not None:
+            text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+        return text
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(deck_text, folder, name):
+    """Runs one deck on one thread and returns its figures; any error fails the run."""
+    folder = prepare(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{deck}: ngspice exit {result.returncode}: {(bad or ['no message'])[0]}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"measurement missing: {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def subckt(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise BenchError(f"subcircuit {name} not found")
+    return match.group(0)
+
+
+def cell_text(name):
+    """A parent block read from cells/, for the benches that rebuild it around a probe."""
+    return (ROOT / "cells" / f"{name}.spice").read_text()
+
+
+def break_net(text, name, net, instances, suffix="_load"):
+    """Copy of subcircuit name with net cut at the given instances' pins.
+
+    The named instances move to net+suffix. Both halves become ports at the end of the port
+    list, unless net is a port already, so that a bench can put a probe between them.
+    """
+    body = subckt(text, name)
+    lines = body.splitlines()
+    ports = lines[0].split()[2:]
+    added = [net + suffix] if net in ports else [net, net + suffix]
+    header = [".subckt", f"{name}_cut"] + ports + added
+    out = [" ".join(header)]
+    found = set()
+    for line in lines[1:]:
+        code, _, comment = line.partition(";")
+        tokens = code.split()
+        if tokens and tokens[0].lower() in instances:
+            last = max(i for i, token in enumerate(tokens) if "=" not in token)
+            for i in range(1, last):
+                if tokens[i] == net:
+                    tokens[i] = net + suffix
+                    found.add(tokens[0].lower())
+            line = " ".join(tokens) + (" ;" + comment if comment else "")
+        out.append(line)
+    missing = set(instances) - found
+    if missing:
+        raise BenchError(f"net {net} not found on {', '.join(sorted(missing))} in {name}")
+    return "\n".join(out) + "\n"
+
+
+# bias blocks in the reset state: both recharge switches closed, I_dis into C_A at v_hi
+BIAS = """
+xptat vdd 0 vdd t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp {ptat}
+xcgen vdd 0 vdd g3 g1 i_z ib_cgen v_hi v_lo i_dis bias_good {cgen}
+xthr vdd 0 vdd i_th ib_thr v_hi v_lo {thresholds}
+xref vdd 0 v_hi i_dis {rch} {rch} vdd 0 ca cb refcap
+xcmpbias ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u
+vdd vdd 0 {{vdd}}
+"""
+
+
+def trim_sources(code):
+    """Trim pins at a code, through 1 kohm as on every bench."""
+    lines = []
+    for bit in range(7):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vt{bit} tx{bit} 0 {level}", f"rt{bit} tx{bit} t{bit} 1k"]
+    return "\n".join(lines)
+
+
+def bias(rch="vdd", **cut):
+    names = {"ptat": "ptat", "cgen": "cgen", "thresholds": "thresholds"}
+    names.update(cut)
+    return BIAS.format(rch=rch, **names)
+
+
+def cosim_text():
+    """The sequencer cell with the project root filled in, as the tool does for decks."""
+    text = cell_text("sequencer_cosim").replace("$ROOT", str(ROOT))
+    if not (ROOT / "build/rtl/sequencer.vvp").exists():
+        raise BenchError("build/rtl/sequencer.vvp is missing: run make rtl")
+    return text

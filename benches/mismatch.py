@@ -1,0 +1,66 @@
+"""Needed trim code of one mismatch sample, from block DC and the frequency equation.
+
+Until the model exists the blocks' currents, swing and capacitance go through
+f = I_dis / (2 C (dV + h/2) + 2 I_dis t_d), with the comparator's hysteresis and the event
+latency at their design values.
+"""
+
+from benches.common import BenchError, Corner, bias, fail, need, run, trim_sources
+from lasosc import trim
+
+HYSTERESIS = 5e-3
+LATENCY = 10e-9
+
+DECK = """blocks at code {code} for the frequency equation
+{header}
+{cells}
+.include cells/cgen.spice
+{bias}
+{trim}
+xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
+xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
+bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
+blo lo 0 v = v(v_lo)
+.control
+op
+let idis = @n.xcgen.xdd.nsg13_lv_nmos[ids]
+let swing = v(v_hi) - v(v_lo)
+let cap_hi = @n.xref.xca1.nsg13_lv_nmos[cgg]
+let cap_mid = @n.xcmid.nsg13_lv_nmos[cgg]
+let cap_lo = @n.xclo.nsg13_lv_nmos[cgg]
+print idis swing cap_hi cap_mid cap_lo
+.endc
+.end
+"""
+
+
+def frequency(corner, code):
+    deck = DECK.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(),
+                       trim=trim_sources(code))
+    figures = run(deck, corner.folder, f"code_{code}")
+    current, swing, high, middle, low = need(figures, "idis", "swing", "cap_hi", "cap_mid", "cap_lo")
+    current = abs(current)
+    if current < 0.2e-6 or swing < 0.05:
+        raise BenchError(f"bias not started: I_dis {current * 1e6:.3f} uA, swing {swing * 1e3:.1f} mV")
+
+    # four unit devices, Simpson's rule over the swing
+    capacitance = 4 * (high + 4 * middle + low) / 6
+    return current / (2 * capacitance * (swing + HYSTERESIS / 2) + 2 * current * LATENCY) / 1e6
+
+
+def main():
+    corner = Corner()
+    corner.conditions(seed=corner.seed or "none", method="block DC into the frequency equation")
+    f64 = frequency(corner, 64)
+    f65 = frequency(corner, 65)
+    step = 2 * ((f65 / f64) ** 0.5 - 1)
+    needed = trim.needed_code(f64, step_fraction=step)
+    print(f"# {f64:.5f} MHz at code 64, {step * 100:.4f} % per code")
+    print(f"code = {needed.real:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))

@@ -1,0 +1,92 @@
+"""Loop gain of the bias loops by Middlebrook's double injection, one ngspice run per loop."""
+
+import numpy as np
+
+from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, run, trim_sources
+
+# figure, parent cell, net, instances moved to the probe's far side, which side they are
+LOOPS = {
+    "mirror": ("mirror", "cgen", "gp", ["xotam"], "driver"),
+    "diode": ("diode", "cgen", "i_r1_src", ["xotad"], "driver"),
+    "ptat": ("ptat", "ptat", "gp", ["xi2a", "xl2", "xkick", "xpdgp"], "driver"),
+    "vbe": ("ptat", "ptat", "gz", ["xi4a", "xl4", "xpdgz", "xcz"], "driver"),
+    "vhi": ("vhi", "thresholds", "v_hi", ["xin1"], "load"),
+}
+
+# nets outside the parent that a port of it reaches
+OUTSIDE = {("cgen", "i_r1_src"): "g3", ("thresholds", "v_hi"): "v_hi"}
+
+DECK = """loop gain of the {loop} loop
+{header}
+{cells}
+.include cells/cgen.spice
+{cut}
+{bias}
+vprobe {load} {driver} dc 0 ac 0
+iprobe 0 {driver} dc 0 ac 0
+.control
+op
+alter vprobe acmag=1
+ac dec 40 10 1g
+let tv = -v({driver}) / v({load})
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+let iload = -i(vprobe)
+let ti = (1 - iload) / iload
+let t = ({plot}.tv * ti - 1) / ({plot}.tv + ti + 2)
+wrdata {loop}.txt t
+.endc
+.end
+"""
+
+
+def margin(path):
+    data = np.loadtxt(path)
+    frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise BenchError(f"{path}: loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz, no loop")
+    if gain[0].real <= 0:
+        raise BenchError(f"{path}: loop gain is not negative feedback at {frequency[0]:g} Hz")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise BenchError(f"{path}: no unity-gain crossing below 1 GHz")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossing = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + np.degrees(angle), crossing
+
+
+def main():
+    corner = Corner()
+    corner.conditions(code=64, state="reset, both recharge switches closed, dis_a on")
+    figures = {}
+    cases = [(loop, "vdd") for loop in LOOPS] + [("vhi", "0")]
+    for loop, rch in cases:
+        figure, parent, net, moved, side = LOOPS[loop]
+        source = corner.netlist if parent in ("ptat", "thresholds") else cell_text(parent)
+        cut = break_net(source, parent, net, moved, suffix="_cut")
+        near = OUTSIDE.get((parent, net), f"{net}_probe")
+        ports = f"{net}_cut" if (parent, net) in OUTSIDE else f"{near} {net}_cut"
+        circuit = bias(rch, **{parent: f"{ports} {parent}_cut"}) + trim_sources(64)
+        driver, load = (f"{net}_cut", near) if side == "driver" else (near, f"{net}_cut")
+        tag = f"{loop}_{'cap' if rch == 'vdd' else 'open'}"
+        deck = DECK.format(loop=tag, header=corner.header, cells=corner.netlist, cut=cut, bias=circuit,
+                           load=load, driver=driver, plot="ac1")
+        run(deck, corner.folder, tag)
+        pm, crossing = margin(corner.folder / f"{tag}.txt")
+        print(f"# {tag}: unity gain at {crossing / 1e3:.1f} kHz")
+        figures.setdefault(figure, []).append(pm)
+    for loop, values in figures.items():
+        for value in values:
+            print(f"pm_{loop}_deg = {value:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))

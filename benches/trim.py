@@ -1,0 +1,30 @@
+"""Trim search at 27 C and 1.2 V on the whole circuit, refined over two codes each side."""
+
+from benches import warm
+from benches.common import BenchError, Corner, fail
+from lasosc import trim
+
+
+def search(corner, folder):
+    oracle = trim.CachedOracle(lambda code: warm.frequency(corner, folder, code, temp=27, vdd=1.2))
+    result = trim.search(oracle)
+    for code, freq in sorted(result.window.items()):
+        print(f"# code {code}: {freq:.5f} MHz")
+    return result
+
+
+def main():
+    corner = Corner()
+    corner.conditions(trim_temp="27 C", trim_vdd="1.2 V", search="bisection then two codes each side, whole circuit")
+    result = search(corner, corner.folder / "trim")
+    print(f"code = {result.code}")
+    print(f"place = {result.place}")
+    print(f"calls = {result.calls}")
+    print(f"freq_error_pct = {abs(result.error_pct):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trim.TrimError) as error:
+        fail(str(error))

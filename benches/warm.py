@@ -1,0 +1,65 @@
+"""Whole circuit from a warm start: bias at its operating point, en high, C_A held at v_hi."""
+
+import numpy as np
+
+from benches.common import BenchError, cosim_text, run, trim_sources
+from lasosc import periods, raw
+from lasosc.periods import WaveformError
+
+# output periods skipped, then averaged
+SETTLE_PAIRS = 2
+AVERAGE_PAIRS = 4
+
+DECK = """lasosc whole circuit from a warm start, code {code}
+{header}
+{cells}
+.include cells/cgen.spice
+{cosim}
+.include cells/lasosc.spice
+
+vdd vdd 0 {{vdd}}
+ven enx 0 {{vdd}}
+ren enx en 1k
+{trim}
+xdut vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk ready lasosc
+cclk clk 0 50f
+xload clkb clk vdd 0 sg13g2_inv_1
+
+.tran 2n {stop}u
+.control
+save v(vdd) v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
+run
+echo "conditions: temp $temp C, vdd $&v(vdd)[0] V, code {code}, warm start"
+write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
+.endc
+.end
+"""
+
+
+def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
+    """Average frequency in MHz over whole pairs after settling, with the bias checked."""
+    name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
+    deck = DECK.format(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
+                       trim=trim_sources(code), stop=stop_us, name=name,
+                       cosim=cosim_text())
+    run(deck, folder, name)
+    plot = raw.read(folder / f"{name}.raw")
+    time = plot.time
+    phi = plot["v(xdut.phi)"]
+    supply = vdd if vdd is not None else corner.vdd
+
+    # the warm start must begin at the settled bias
+    current = np.abs(plot["@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]"])
+    drift = abs(current[0] / current[-1] - 1)
+    if drift > 0.01:
+        raise BenchError(f"{name}: discharge current moved {drift:.1%} from the operating point")
+
+    rising = periods.rising_edges(time, phi, supply / 2)
+    if len(rising) < SETTLE_PAIRS + AVERAGE_PAIRS + 1:
+        raise BenchError(f"{name}: {len(rising)} rising edges of phi in {stop_us} us")
+    window = rising[SETTLE_PAIRS:SETTLE_PAIRS + AVERAGE_PAIRS + 1]
+    try:
+        periods.check_periods(time, phi, supply / 2, start=window[0], stop=window[-1])
+    except WaveformError as error:
+        raise BenchError(f"{name}: {error}")
+    return AVERAGE_PAIRS / (window[-1] - window[0]) / 1e6

@@ -1,0 +1,76 @@
+"""Writes the raw files in this folder. Run from the project root:
+
+    python3 tests/cases/make_cases.py
+
+rc_ascii.raw and rc_binary.raw are ngspice's own output of rc.sp (ngspice -b rc.sp, run here).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from lasosc import raw  # noqa: E402
+
+VDD = 1.2
+RAMP = 50e-12
+
+
+def square(edge_times, stop, start_high=False):
+    """Piecewise-linear logic wave with 50 ps ramps centred on the edges."""
+    time, level = [0.0], [VDD if start_high else 0.0]
+    high = start_high
+    for edge in edge_times:
+        time += [edge - RAMP / 2, edge + RAMP / 2]
+        level += [level[-1], 0.0 if high else VDD]
+        high = not high
+    time.append(stop)
+    level.append(level[-1])
+    return np.array(time), np.array(level)
+
+
+def edges_from_halves(first, halves):
+    return first + np.concatenate([[0.0], np.cumsum(halves)])
+
+
+def write_square(name, halves, start_high=False, binary=False, title=""):
+    edges = edges_from_halves(1e-6, halves)
+    time, level = square(edges, edges[-1] + 0.3e-6, start_high)
+    raw.write(HERE / name, ["time", "v(xdut.phi)"], [time, level], binary=binary,
+              title=f"{title}, written by tests/cases/make_cases.py")
+    return time, level
+
+
+def main():
+    # 1 MHz, chopped 0.51/0.49 us, ten pairs
+    halves = [0.51e-6, 0.49e-6] * 10
+    write_square("square_ascii.raw", halves, binary=False, title="square wave 1 MHz")
+    write_square("square_binary.raw", halves, binary=True, title="square wave 1 MHz")
+
+    # faults
+    doubled = [0.51e-6, 0.49e-6] * 4 + [1.02e-6, 0.98e-6] + [0.51e-6, 0.49e-6] * 4
+    write_square("square_doubled.raw", doubled, title="square wave 1 MHz, fifth pair doubled")
+    missing = [0.51e-6, 0.49e-6] * 4 + [1.0e-6] + [0.51e-6, 0.49e-6] * 4
+    write_square("square_missing.raw", missing, title="square wave 1 MHz, one event missing")
+    write_square("square_inverted.raw", halves, start_high=True, title="square wave 1 MHz, starts high")
+
+    # truncated and garbled copies of the square wave
+    text = (HERE / "square_ascii.raw").read_text().splitlines(keepends=True)
+    (HERE / "truncated_ascii.raw").write_text("".join(text[:120]))
+    blob = (HERE / "square_binary.raw").read_bytes()
+    (HERE / "truncated_binary.raw").write_bytes(blob[:-100])
+    garbled = list(text)
+    garbled[100] = "\t1.2000000000000000e+00x\n"
+    (HERE / "garbled_value.raw").write_text("".join(garbled))
+    garbled = list(text)
+    garbled[4] = "No. Points: forty\n"
+    (HERE / "garbled_header.raw").write_text("".join(garbled))
+    noise = np.random.default_rng(1).integers(0, 256, 600, dtype=np.uint8).tobytes()
+    (HERE / "garbled_binary.raw").write_bytes(noise)
+
+
+if __name__ == "__main__":
+    main()
