@@ -72,8 +72,8 @@ def main():
             if not len(above):
                 raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
             start = time[above[0]]
-        discharge = plot["@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]"]
-        ptat = plot["@n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]"]
+        discharge = plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"]
+        ptat = plot["i(@n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids])"]
         ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
         if not len(ready):
             raise BenchError(f"{name}: ready never rose in {STOP_US} us")

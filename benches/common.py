@@ -133,12 +133,14 @@ def break_net(text, name, net, instances, suffix="_load"):
 
 # bias blocks in the reset state: both recharge switches closed, I_dis into C_A at v_hi
 BIAS = """
-xptat vdd 0 vdd t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp {ptat}
-xcgen vdd 0 vdd g3 g1 i_z ib_cgen v_hi v_lo i_dis bias_good {cgen}
-xthr vdd 0 vdd i_th ib_thr v_hi v_lo {thresholds}
+xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp {ptat}
+xcgen vdd 0 en g3 g1 i_z ib_cgen v_hi v_lo i_dis bias_good {cgen}
+xthr vdd 0 en i_th ib_thr v_hi v_lo {thresholds}
 xref vdd 0 v_hi i_dis {rch} {rch} vdd 0 ca cb refcap
 xcmpbias ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u
 vdd vdd 0 {{vdd}}
+ven enx 0 {enable}
+ren enx en 1k
 """
 
 
@@ -151,10 +153,12 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def bias(rch="vdd", **cut):
+def bias(rch="vdd", enable=False, **cut):
+    """The bias blocks with en high, or stepped high at 1 us for a transient start."""
     names = {"ptat": "ptat", "cgen": "cgen", "thresholds": "thresholds"}
     names.update(cut)
-    return BIAS.format(rch=rch, **names)
+    level = "pwl(0 0 1u 0 1.001u {vdd})" if enable else "{vdd}"
+    return BIAS.format(rch=rch, enable=level, **names)
 
 
 def cosim_text():

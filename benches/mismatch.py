@@ -11,6 +11,7 @@ from lasosc import trim
 HYSTERESIS = 5e-3
 LATENCY = 10e-9
 
+# the bias starts from an enable step, so that no sample depends on the DC solver's luck
 DECK = """blocks at code {code} for the frequency equation
 {header}
 {cells}
@@ -21,25 +22,36 @@ xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
 xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
 bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
 blo lo 0 v = v(v_lo)
+.tran 20n {stop}u
 .control
-op
-let idis = @n.xcgen.xdd.nsg13_lv_nmos[ids]
-let swing = v(v_hi) - v(v_lo)
-let cap_hi = @n.xref.xca1.nsg13_lv_nmos[cgg]
-let cap_mid = @n.xcmid.nsg13_lv_nmos[cgg]
-let cap_lo = @n.xclo.nsg13_lv_nmos[cgg]
-print idis swing cap_hi cap_mid cap_lo
+save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]
+run
+let n = length(time) - 1
+let current = abs(@n.xcgen.xdd.nsg13_lv_nmos[ids])
+let idis = current[n]
+let swing = v(v_hi)[n] - v(v_lo)[n]
+let cap_hi = @n.xref.xca1.nsg13_lv_nmos[cgg][n]
+let cap_mid = @n.xcmid.nsg13_lv_nmos[cgg][n]
+let cap_lo = @n.xclo.nsg13_lv_nmos[cgg][n]
+meas tran idis_before find @n.xcgen.xdd.nsg13_lv_nmos[ids] at={check}u
+print idis swing cap_hi cap_mid cap_lo idis_before
 .endc
 .end
 """
 
+STOP_US = 100
+CHECK_US = 80
+
 
 def frequency(corner, code):
-    deck = DECK.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(),
-                       trim=trim_sources(code))
+    deck = DECK.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(enable=True),
+                       trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
     figures = run(deck, corner.folder, f"code_{code}")
-    current, swing, high, middle, low = need(figures, "idis", "swing", "cap_hi", "cap_mid", "cap_lo")
-    current = abs(current)
+    current, swing, high, middle, low, before = need(figures, "idis", "swing", "cap_hi", "cap_mid",
+                                                     "cap_lo", "idis_before")
+    if abs(abs(before) / current - 1) > 1e-3:
+        raise BenchError(f"code {code}: I_dis still moving, {abs(before) * 1e6:.4f} uA at {CHECK_US} us "
+                         f"and {current * 1e6:.4f} uA at {STOP_US} us")
     if current < 0.2e-6 or swing < 0.05:
         raise BenchError(f"bias not started: I_dis {current * 1e6:.3f} uA, swing {swing * 1e3:.1f} mV")
 

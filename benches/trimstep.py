@@ -1,51 +1,71 @@
-"""Trim steps from block DC at every code, confirmed on the whole circuit at the largest."""
+"""Trim steps from the PTAT cell at every code, confirmed on the whole circuit at the largest."""
 
 from benches import warm
-from benches.common import BenchError, Corner, bias, fail, need, run, trim_sources
+import numpy as np
+
+from benches.common import BenchError, Corner, fail, run
 
 CODES = range(128)
 
-DECK = """discharge current at every trim code
+# The PTAT cell alone is swept, with g1 and g3 held near their operating points and its
+# other outputs on diode loads, because the current generator's loops made the DC solver fail
+# at the step from code 63 to 64. The code is one swept voltage decoded into the seven pins,
+# so that each point starts from the solution at the code before it.
+DECK = """trim current at every code
 {header}
 {cells}
-.include cells/cgen.spice
-{bias}
-{trim}
+xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp ptat
+vg1 g1 0 0.5
+vg3 g3 0 0.62
+xlth i_th i_th 0 0 sg13_lv_nmos w=1u l=26u
+xlz i_z i_z 0 0 sg13_lv_nmos w=2u l=4u
+xlcgen ib_cgen ib_cgen 0 0 sg13_lv_nmos w=2u l=4u
+xlthr ib_thr ib_thr 0 0 sg13_lv_nmos w=2u l=4u
+xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u
+vdd vdd 0 {{vdd}}
+ven enx 0 {{vdd}}
+ren enx en 1k
+vcode code 0 0
+{pins}
+.dc vcode 0 127 1
 .control
-{sweep}
+save i(vg1)
+run
+wrdata codes.txt i(vg1)
 .endc
 .end
 """
 
 
-def sweep_lines():
+def pins():
     lines = []
-    for code in CODES:
-        for bit in range(7):
-            level = "$&v(vdd)" if code >> bit & 1 else "0"
-            lines.append(f"alter vt{bit} dc = {level}")
-        lines += ["op", f"let idis_{code} = @n.xcgen.xdd.nsg13_lv_nmos[ids]", f"print idis_{code}"]
+    for bit in range(7):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        level = f"floor((v(code) + 0.5) / {low}) - 2 * floor((v(code) + 0.5) / {high})"
+        lines += [f"bt{bit} tx{bit} 0 v = {{vdd}} * ({level})", f"rt{bit} tx{bit} t{bit} 1k"]
     return "\n".join(lines)
 
 
 def main():
     corner = Corner()
     corner.conditions(codes="0 to 127 in block DC, whole circuit at the largest step")
-    deck = DECK.format(header=corner.header, cells=corner.netlist, bias=bias(), trim=trim_sources(0),
-                       sweep=sweep_lines().replace("$&v(vdd)", f"{corner.vdd:g}"))
-    figures = run(deck, corner.folder, "codes")
-    current = [abs(value) for value in need(figures, *(f"idis_{code}" for code in CODES))]
-    if min(current) < 0.2e-6:
-        raise BenchError(f"discharge current {min(current) * 1e6:.3f} uA at some code, bias not started")
+    deck = DECK.format(header=corner.header, cells=corner.netlist, pins=pins())
+    run(deck, corner.folder, "codes")
+    data = np.loadtxt(corner.folder / "codes.txt", ndmin=2)
+    if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES):
+        raise BenchError(f"codes.txt holds {data.shape[0]} points, {len(CODES)} expected")
+    current = np.abs(data[:, 1])
+    if current.min() < 0.2e-6:
+        raise BenchError(f"I_R1 {current.min() * 1e6:.3f} uA at some code, bias not started")
 
-    # frequency follows I_dis with the swing fixed by the trim-free threshold chain
-    steps = [(current[code + 1] / current[code] - 1) * 100 for code in CODES[:-1]]
-    largest = max(range(len(steps)), key=lambda code: abs(steps[code]))
-    print(f"# block DC: I_dis {current[0] * 1e6:.4f} uA at code 0, {current[64] * 1e6:.4f} at 64, "
+    # f follows V_R1 squared
+    steps = ((current[1:] / current[:-1]) ** 2 - 1) * 100
+    largest = int(np.argmax(np.abs(steps)))
+    print(f"# block DC: I_R1 {current[0] * 1e6:.4f} uA at code 0, {current[64] * 1e6:.4f} at 64, "
           f"{current[127] * 1e6:.4f} at 127")
     print(f"# block DC: largest step {steps[largest]:+.4f} % from code {largest} to {largest + 1}")
-    if min(steps) <= 0:
-        print(f"# block DC: current falls from code {min(range(len(steps)), key=lambda c: steps[c])}")
+    if steps.min() <= 0:
+        print(f"# block DC: frequency falls from code {int(np.argmin(steps))}")
     print(f"max_step_pct = {abs(steps[largest]):.4f}")
 
     low = warm.frequency(corner, corner.folder / "circuit", largest)

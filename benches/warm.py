@@ -49,7 +49,7 @@ def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
     supply = vdd if vdd is not None else corner.vdd
 
     # the warm start must begin at the settled bias
-    current = np.abs(plot["@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]"])
+    current = np.abs(plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"])
     drift = abs(current[0] / current[-1] - 1)
     if drift > 0.01:
         raise BenchError(f"{name}: discharge current moved {drift:.1%} from the operating point")

@@ -26,6 +26,7 @@ class Figures:
     idd_ua: float
     cap_headroom_mv: float
     short_half_periods: int
+    reset_drops: int
     ready_time: float
     first_edge: float
     last_edge: float
@@ -38,6 +39,7 @@ class Figures:
             f"idd_ua = {self.idd_ua:.3f}",
             f"cap_headroom_mv = {self.cap_headroom_mv:.2f}",
             f"short_half_periods = {self.short_half_periods}",
+            f"reset_drops = {self.reset_drops}",
         ]
 
 
@@ -75,6 +77,7 @@ def measure(plot, vdd, vth_cap):
     supply = vector(plot, "i(vdd)")
     ca = vector(plot, "v(xdut.ca)")
     cb = vector(plot, "v(xdut.cb)")
+    reset = vector(plot, "v(xdut.rst_n)")
 
     ready_edges = periods.rising_edges(time, ready, threshold)
     if len(ready_edges) == 0:
@@ -108,7 +111,13 @@ def measure(plot, vdd, vth_cap):
     ends = half_starts + halves
     short = int(np.count_nonzero((ends < ready_time) & (halves < 0.5 / (2.0 * freq))))
 
-    return Figures(freq / 1e6, wake_error, idd * 1e6, headroom * 1e3, short,
+    # the running sequencer must never be reset again
+    release = periods.edges(time, reset, threshold)
+    if len(release.rising) == 0:
+        raise OscError("the sequencer's reset is never released")
+    drops = int(np.count_nonzero(release.falling > release.rising[0]))
+
+    return Figures(freq / 1e6, wake_error, idd * 1e6, headroom * 1e3, short, drops,
                    ready_time, first, last, pairs)
 
 

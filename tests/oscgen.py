@@ -7,7 +7,7 @@ from lasosc import raw
 VDD = 1.2
 RAMP = 50e-12
 NAMES = ["time", "v(xdut.phi)", "v(clk)", "v(ready)", "v(xdut.ca)", "v(xdut.cb)",
-         "v(xdut.v_hi)", "v(xdut.v_lo)", "i(vdd)", "v(en)"]
+         "v(xdut.v_hi)", "v(xdut.v_lo)", "i(vdd)", "v(en)", "v(xdut.rst_n)"]
 
 
 def logic(time, edges, start_high=False):
@@ -34,9 +34,10 @@ def oscillation(halves_before, pairs_after, first_edge=2e-6, ready_delay=-10e-9,
 
 
 def write(path, edges, ready_time, stop, enable=1e-6, vth=0.35, binary=True,
-          idd_inside=35e-6, idd_outside=100e-6):
+          idd_inside=35e-6, idd_outside=100e-6, resets=()):
     """Writes osc.raw; returns the rising edges of phi that bound the averaging window."""
-    marks = list(edges) + [enable] + ([ready_time] if ready_time is not None else [])
+    release = edges[0] - 0.1e-6
+    marks = list(edges) + [enable, release] + list(resets) + ([ready_time] if ready_time is not None else [])
     dips = [1.5e-6, 1.6e-6] + ([ready_time + 1.0e-6, ready_time + 2.0e-6] if ready_time is not None else [])
     grid = np.arange(0.0, stop, 10e-9)
     ramps = np.concatenate([[mark - RAMP / 2, mark + RAMP / 2] for mark in marks])
@@ -46,6 +47,7 @@ def write(path, edges, ready_time, stop, enable=1e-6, vth=0.35, binary=True,
     phi = logic(time, edges)
     en = logic(time, [enable])
     ready = logic(time, [ready_time]) if ready_time is not None else np.zeros_like(time)
+    reset = logic(time, [release] + list(resets))
 
     rising = edges[0::2]
     after = rising[rising >= ready_time] if ready_time is not None else rising[:0]
@@ -63,7 +65,7 @@ def write(path, edges, ready_time, stop, enable=1e-6, vth=0.35, binary=True,
         cb = cb - dip(time, dips[3], 0.21)
 
     columns = [time, phi, phi, ready, ca, cb, np.full_like(time, 0.75), np.full_like(time, 0.56),
-               idd, en]
+               idd, en, reset]
     raw.write(path, NAMES, columns, binary=binary,
               title="synthetic osc bench, written by tests/oscgen.py")
     (path.parent / "vth_cap.txt").write_text(f"vth_cap = {vth}\n")

@@ -41,8 +41,17 @@ def test_figures_of_a_known_waveform(tmp_path, capsys):
     assert figures["idd_ua"] == pytest.approx(35.0, abs=1e-3)
     assert figures["cap_headroom_mv"] == pytest.approx(190.0, abs=0.01)
     assert figures["short_half_periods"] == 3
+    assert figures["reset_drops"] == 0
     assert "# corner tt_27C_1v20 vdd 1.2 temp 27" in out.splitlines()
     assert all("=" not in line for line in out.splitlines() if line.startswith("#"))
+
+
+def test_reset_in_mid_run_is_counted(tmp_path, capsys):
+    edges, ready, stop = oscgen.oscillation(BEFORE, AFTER[:8])
+    oscgen.write(tmp_path / "osc.raw", edges, ready, stop, resets=(ready + 1.0e-6, ready + 1.05e-6))
+    code, out, err, figures = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figures["reset_drops"] == 1
 
 
 def test_ascii_raw_gives_the_same_figures(tmp_path, capsys):
@@ -114,4 +123,5 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     names = re.findall(r"^(\w+) = [-+0-9.e]+$", result.stdout, re.MULTILINE)
-    assert names == ["freq_mhz", "wake_error_pct", "idd_ua", "cap_headroom_mv", "short_half_periods"]
+    assert names == ["freq_mhz", "wake_error_pct", "idd_ua", "cap_headroom_mv", "short_half_periods",
+                     "reset_drops"]
