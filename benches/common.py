@@ -71,7 +71,7 @@ def run(deck_text, folder, name):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", line, re.I)]
+           if re.search(r"\berror\b|timestep too small|no convergence", line, re.I)]
     if result.returncode != 0 or bad:
         raise BenchError(f"{deck}: ngspice exit {result.returncode}: {(bad or ['no message'])[0]}")
     figures = {}

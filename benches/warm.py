@@ -1,4 +1,11 @@
-"""Whole circuit from a warm start: bias at its operating point, en high, C_A held at v_hi."""
+"""Whole circuit from a warm start: bias at its operating point, en high, capacitors at v_hi.
+
+d_cosim keeps the sequencer's outputs low in the operating point and sends Icarus's reset
+values 100 ps later, so the operating point sees every switch open. The preset makes the
+analog side agree with the reset that follows: both capacitors at v_hi from a first operating
+point, tdelay's stages at phi high, and bias_good's latch cleared so that Icarus is reset at
+time zero and released once the latch sets again.
+"""
 
 import numpy as np
 
@@ -25,6 +32,7 @@ xdut vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk ready lasosc
 cclk clk 0 50f
 xload clkb clk vdd 0 sg13g2_inv_1
 
+{preset}
 .tran 2n {stop}u
 .control
 save v(vdd) v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
@@ -36,13 +44,29 @@ write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 """
 
 
+OPERATING_POINT = """.control
+op
+let vhi = v(xdut.v_hi)
+print vhi
+.endc
+"""
+
+
 def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
-    deck = DECK.format(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
-                       trim=trim_sources(code), stop=stop_us, name=name,
-                       cosim=cosim_text())
-    run(deck, folder, name)
+    fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
+                  trim=trim_sources(code), stop=stop_us, name=name, cosim=cosim_text())
+
+    # first the operating point, for the capacitors' preset
+    deck = DECK.format(preset="", **fields)
+    deck = deck[:deck.index(".tran")] + OPERATING_POINT + ".end\n"
+    high = run(deck, folder, name + "_op").get("vhi")
+    if high is None or not 0.3 < high < (vdd or corner.vdd):
+        raise BenchError(f"{name}: v_hi {high} V at the operating point")
+    preset = (f".ic v(xdut.ca)={high:.6f} v(xdut.cb)={high:.6f} v(xdut.xcgen.seen)=0\n"
+              ".ic v(xdut.xdel.a)=0 v(xdut.xdel.s)={vdd} v(xdut.xdel.t)=0")
+    run(DECK.format(preset=preset, **fields), folder, name)
     plot = raw.read(folder / f"{name}.raw")
     time = plot.time
     phi = plot["v(xdut.phi)"]

@@ -22,11 +22,14 @@ xdd i5 i5 vss vss sg13_lv_nmos w=10u l=20u      ; 200 um2 each for 0.3 % matchin
 xdo i_dis i5 vss vss sg13_lv_nmos w=10u l=20u
 xddpd i5 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* start-up: pulls gp down while g1 is dead
-xsun su i_r1_snk vss vss sg13_lv_nmos w=1u l=1u  ; trips near 0.2 v, below g1 at every corner
-xsup su i_r1_snk vdd vdd sg13_lv_pmos w=0.3u l=10u ; weak pull-up keeps the running current near 20 na
-xsw1 gp su sun1 vss sg13_lv_nmos w=0.3u l=4u     ; about 2 uA kick
-xsw2 sun1 en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* start-up: pulls gp down while a copy of i_dis is below about 0.7 of its nominal ratio to i_z
+xsc sc gp vdd vdd sg13_lv_pmos w=2.5u l=20u      ; a quarter of i_dis
+xsr sc i_z vss vss sg13_lv_nmos w=0.5u l=4u      ; a quarter of i_z in xzd's length, so the ratio holds over corners
+xkn1 kick sc vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkn2 kick enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkp1 kp1 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xkp2 kick sc kp1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xsw gp kick vss vss sg13_lv_nmos w=0.3u l=4u      ; about 2 ua kick
 
 * bias_good: copy of i_dis against half of i_z
 xbgp bgc gp vdd vdd sg13_lv_pmos w=10u l=40u     ; 0.9 uA, half of i_dis
@@ -78,8 +81,9 @@ cw_d1 d1 vss 2f
 cw_d3 d3 vss 2f
 cw_gp gp vss 2f
 cw_i5 i5 vss 2f
-cw_su su vss 2f
-cw_sun1 sun1 vss 2f
+cw_sc sc vss 2f
+cw_kick kick vss 2f
+cw_kp1 kp1 vss 2f
 cw_bgc bgc vss 2f
 cw_cur_okb cur_okb vss 2f
 cw_cur_ok cur_ok vss 2f

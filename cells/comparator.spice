@@ -22,14 +22,16 @@ xlc1 x y vdd vdd sg13_lv_pmos w=0.5u l=0.15u       ; half the diode, gain of abo
 xlc2 y x vdd vdd sg13_lv_pmos w=0.5u l=0.15u
 
 * hysteresis
-* the switches are pmos so that their gate edges push x and y the way the
-* decision went; nmos switches kicked them back and made cmp bounce at ff.
-xh1 hs ib h1 vss sg13_lv_nmos w=1u l=4u            ; four in series give ib/8, about 4.5 mv at typical
+* each switch has a dummy gated by the opposite phase on the same node, so
+* the gate edges cancel on x and y; without them cmp bounced at ff.
+xh1 hs ib h1 vss sg13_lv_nmos w=1u l=4u            ; four in series give ib/8, about 4 mv at typical
 xh2 h1 ib h2 vss sg13_lv_nmos w=1u l=4u
 xh3 h2 ib h3 vss sg13_lv_nmos w=1u l=4u
 xh4 h3 ib vss vss sg13_lv_nmos w=1u l=4u
-xs1 hs o5 x vdd sg13_lv_pmos w=0.3u l=0.13u        ; small, only 125 na
-xs2 hs o4 y vdd sg13_lv_pmos w=0.3u l=0.13u
+xs1 x o4 hs vss sg13_lv_nmos w=0.3u l=0.13u        ; small, only 125 na
+xs2 y o5 hs vss sg13_lv_nmos w=0.3u l=0.13u
+xd1 x o5 x vss sg13_lv_nmos w=0.3u l=0.13u         ; same size as the switch
+xd2 y o4 y vss sg13_lv_nmos w=0.3u l=0.13u
 
 * second stage
 xm1 a x vdd vdd sg13_lv_pmos w=1u l=0.13u          ; 1:1 copies of the loads, minimum length for speed

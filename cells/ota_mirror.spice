@@ -1,18 +1,35 @@
 .subckt ota_mirror vdd vss ib inp inn out en
 
-* input pair and tail
-xtail tail ib vss vss sg13_lv_nmos w=0.5u l=32u ; 30 na, 1/32 of the bias diode, keeps this loop below the diode loop
-xin1 x inp tail vss sg13_lv_nmos w=4u l=1u     ; weak inversion, vgs 0.25 v keeps the tail saturated at inputs near 0.4 v
-xin2 out inn tail vss sg13_lv_nmos w=4u l=1u
+* enable inverters
+xeni1 enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
+xeni2 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xeni3 ena enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeni4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* degenerated input pair, split tail
+xtaila tla ib vss vss sg13_lv_nmos w=0.6u l=8u   ; 0.15 ua a side, six times the old tail for slew
+xtailb tlb ib vss vss sg13_lv_nmos w=0.6u l=8u
+xin1 x inp tla vss sg13_lv_nmos w=8u l=4u        ; weak inversion, l 4u keeps the dibl offset low
+xin2 out inn tlb vss sg13_lv_nmos w=8u l=4u
+xrd1 tla rd1 vss rhigh w=0.5u l=190u             ; 2.25 mohm in all keeps gm at 0.75 us, linear over 0.35 v
+xrd2 rd1 rd2 vss rhigh w=0.5u l=190u
+xrd3 rd2 rd3 vss rhigh w=0.5u l=190u
+xrd4 rd3 tlb vss rhigh w=0.5u l=190u
 
 * mirror load
-xld1 x x vdd vdd sg13_lv_pmos w=2u l=4u        ; long load for 40 db gain
-xld2 out x vdd vdd sg13_lv_pmos w=2u l=4u
+xld1 x x vdd vdd sg13_lv_pmos w=1u l=8u         ; long load for gain
+xld2 out x vdd vdd sg13_lv_pmos w=1u l=8u
 
 * power-down: load off, output to the supply
-xpd1 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpd2 out en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpd1 x ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpd2 out ena vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-cw_tail tail vss 2f
+cw_enb enb vss 2f
+cw_ena ena vss 2f
+cw_tla tla vss 2f
+cw_tlb tlb vss 2f
+cw_rd1 rd1 vss 2f
+cw_rd2 rd2 vss 2f
+cw_rd3 rd3 vss 2f
 cw_x x vss 2f
 .ends ota_mirror

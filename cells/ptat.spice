@@ -4,7 +4,7 @@
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenpn enp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xenpp enp enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenpp enp enb vdd vdd sg13_lv_pmos w=0.5u l=1u                   ; long, so its off leakage in power-down stays small
 
 * delta-vbe core, 1:8
 xq1 va va vss vss npn13G2                                      ; one emitter, runs at i_p
@@ -71,7 +71,7 @@ xi4a gz va i4a vss sg13_lv_nmos w=1u l=10u
 xi4b i4a va tail2 vss sg13_lv_nmos w=1u l=10u
 xl3 x2 x2 vdd vdd sg13_lv_pmos w=0.5u l=8u                     ; vsg matched to the gz fingers
 xl4 gz x2 vdd vdd sg13_lv_pmos w=0.5u l=8u
-xcz gz vz cap_cmim w=22u l=22u                                 ; 0.7 pf miller around xmz, 58 deg at 0.57 mhz
+xcz gz vz cap_cmim w=32u l=32u                                 ; 1.5 pf miller around xmz, 71 deg at 0.6 mhz
 
 * output mirrors
 xosrc i_r1_src gp vdd vdd sg13_lv_pmos w=4u l=8u ng=2          ; two units of i_p
@@ -163,7 +163,8 @@ xdk6 dk6 zp vdd vdd sg13_lv_pmos w=32u l=4u ng=64
 xsk6 i_r1_snk t6p dk6 vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * start-up
-xsen su pn vss vss sg13_lv_nmos w=2u l=8u                      ; copy of i_p pulls su low once the core runs
+xsen su pn sen vss sg13_lv_nmos w=2u l=8u                      ; copy of i_p pulls su low once the core runs
+xsene sen enp vss vss sg13_lv_nmos w=0.5u l=0.13u              ; opens the detector in power-down, where su rests high
 xsua su va sua vdd sg13_lv_pmos w=0.15u l=10u                  ; weak pull-up, about 15 na while va is up
 xsub sua va sub vdd sg13_lv_pmos w=0.15u l=10u
 xsuc sub va vdd vdd sg13_lv_pmos w=0.15u l=10u
@@ -171,12 +172,8 @@ xkick gp su kick vss sg13_lv_nmos w=0.3u l=10u                 ; about 1.5 ua on
 xkicke kick enp vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * power-down
-xtka va enp tka vdd sg13_lv_pmos w=0.15u l=10u                 ; about 0.1 ua into each npn in power-down, which avoids a stalled operating point at zero current
-xtkb tka enp tkb vdd sg13_lv_pmos w=0.15u l=10u
-xtkc tkb enp vdd vdd sg13_lv_pmos w=0.15u l=10u
-xtkd vb enp tkd vdd sg13_lv_pmos w=0.15u l=10u
-xtke tkd enp tke vdd sg13_lv_pmos w=0.15u l=10u
-xtkf tke enp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xpdva va enb vss vss sg13_lv_nmos w=0.15u l=0.13u                ; holds both npn at zero bias so the power-down point converges, small for gate and drain leakage
+xpdvb vb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpdgp gp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpdgz gz enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpdzp zp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -267,8 +264,5 @@ cw_su su vss 2f
 cw_sua sua vss 2f
 cw_sub sub vss 2f
 cw_kick kick vss 2f
-cw_tka tka vss 2f
-cw_tkb tkb vss 2f
-cw_tkd tkd vss 2f
-cw_tke tke vss 2f
+cw_sen sen vss 2f
 .ends ptat
