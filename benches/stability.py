@@ -3,6 +3,7 @@
 import numpy as np
 
 from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, run, trim_sources
+from lasosc import raw
 
 # figure, parent cell, net, instances moved to the probe's far side, which side they are
 LOOPS = {
@@ -16,14 +17,32 @@ LOOPS = {
 # nets outside the parent that a port of it reaches
 OUTSIDE = {("cgen", "i_r1_src"): "g3", ("thresholds", "v_hi"): "v_hi"}
 
-DECK = """loop gain of the {loop} loop
-{header}
+# the operating point is guided by the end of a start-up transient of the same circuit,
+# because the DC solver alone found an equilibrium with the diode loop reversed at ff, 85 C
+SETTLE_US = 80
+
+CIRCUIT = """{header}
 {cells}
 .include cells/cgen.spice
 {cut}
 {bias}
 vprobe {load} {driver} dc 0 ac 0
 iprobe 0 {driver} dc 0 ac 0
+"""
+
+SETTLE = """start-up of the {loop} loop
+{circuit}
+.tran 20n {stop}u
+.control
+run
+write {loop}_settle.raw all
+.endc
+.end
+"""
+
+DECK = """loop gain of the {loop} loop
+{circuit}
+{nodeset}
 .control
 op
 alter vprobe acmag=1
@@ -41,6 +60,19 @@ wrdata {loop}.txt t
 """
 
 
+def nodeset(path):
+    """A .nodeset line for every node voltage at the end of a transient."""
+    plot = raw.read(path)
+    lines = []
+    for name, kind in zip(plot.names, plot.kinds):
+        if kind == "voltage" and name.lower() != "time":
+            node = name[2:-1] if name.lower().startswith("v(") else name
+            lines.append(f".nodeset v({node})={plot[name].real[-1]:.6g}")
+    if not lines:
+        raise BenchError(f"{path}: no node voltages")
+    return "\n".join(lines)
+
+
 def margin(path):
     data = np.loadtxt(path)
     frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
@@ -53,11 +85,14 @@ def margin(path):
     if not len(below):
         raise BenchError(f"{path}: no unity-gain crossing below 1 GHz")
     k = below[0]
-    phase = np.unwrap(np.angle(gain))
     share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossing = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
-    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180 + np.degrees(angle), crossing
+
+    # lag at the crossing, interpolated on the short way round and wrapped to one turn
+    step = np.angle(gain[k] / gain[k - 1])
+    angle = np.angle(gain[k - 1]) + share * step
+    lag = np.degrees(-angle) % 360
+    return 180 - lag, crossing
 
 
 def main():
@@ -71,11 +106,15 @@ def main():
         cut = break_net(source, parent, net, moved, suffix="_cut")
         near = OUTSIDE.get((parent, net), f"{net}_probe")
         ports = f"{net}_cut" if (parent, net) in OUTSIDE else f"{near} {net}_cut"
-        circuit = bias(rch, **{parent: f"{ports} {parent}_cut"}) + trim_sources(64)
         driver, load = (f"{net}_cut", near) if side == "driver" else (near, f"{net}_cut")
         tag = f"{loop}_{'cap' if rch == 'vdd' else 'open'}"
-        deck = DECK.format(loop=tag, header=corner.header, cells=corner.netlist, cut=cut, bias=circuit,
-                           load=load, driver=driver, plot="ac1")
+        fields = dict(header=corner.header, cells=corner.netlist, cut=cut, load=load, driver=driver)
+        cuts = {parent: f"{ports} {parent}_cut"}
+        settle = CIRCUIT.format(bias=bias(rch, enable=True, **cuts) + trim_sources(64), **fields)
+        run(SETTLE.format(loop=tag, circuit=settle, stop=SETTLE_US), corner.folder, tag + "_settle")
+        circuit = CIRCUIT.format(bias=bias(rch, **cuts) + trim_sources(64), **fields)
+        deck = DECK.format(loop=tag, circuit=circuit, plot="ac1", load=load, driver=driver,
+                           nodeset=nodeset(corner.folder / f"{tag}_settle.raw"))
         run(deck, corner.folder, tag)
         pm, crossing = margin(corner.folder / f"{tag}.txt")
         print(f"# {tag}: unity gain at {crossing / 1e3:.1f} kHz")

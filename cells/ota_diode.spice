@@ -5,7 +5,7 @@ xeni1 enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
 xeni2 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * degenerated input pair, split tail
-xtaila tla ib vss vss sg13_lv_nmos w=1.2u l=8u   ; 0.3 ua a side, four times the old tail for slew
+xtaila tla ib vss vss sg13_lv_nmos w=1.2u l=8u   ; 0.3 ua a side sets the slew rate into the miller cap
 xtailb tlb ib vss vss sg13_lv_nmos w=1.2u l=8u
 xin1 x inp tla vss sg13_lv_nmos w=8u l=2u        ; weak inversion, vgs 0.25 v keeps the tail saturated at inputs near 0.4 v
 xin2 out inn tlb vss sg13_lv_nmos w=8u l=2u

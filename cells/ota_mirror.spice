@@ -7,7 +7,7 @@ xeni3 ena enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xeni4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * degenerated input pair, split tail
-xtaila tla ib vss vss sg13_lv_nmos w=0.6u l=8u   ; 0.15 ua a side, six times the old tail for slew
+xtaila tla ib vss vss sg13_lv_nmos w=0.6u l=8u   ; 0.15 ua a side sets the slew rate on gp
 xtailb tlb ib vss vss sg13_lv_nmos w=0.6u l=8u
 xin1 x inp tla vss sg13_lv_nmos w=8u l=4u        ; weak inversion, l 4u keeps the dibl offset low
 xin2 out inn tlb vss sg13_lv_nmos w=8u l=4u

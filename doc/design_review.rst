@@ -18,7 +18,7 @@ First review
    * - 1
      - With the swing proportional to V_R1 the frequency goes as mobility times V_R1, and a linear PTAT-plus-constant V_R1 cannot follow the mobility's power law. The bow leaves the frequency 0.9 % to 2.5 % low at both ends of the temperature range.
      - blocks trimmed_pvt
-     - V_R1 and the swing are different weighted sums of the PTAT and constant currents across matched rppd, so the frequency goes as mobility times V_R1 squared over the swing. The weights come from the refitted exponent. The kit's exponent came out at 2.0 at every process corner, which gives a purely PTAT V_R1 and a constant swing.
+     - V_R1 and the swing are different weighted sums of the PTAT and constant currents across matched rppd, so the frequency goes as mobility times V_R1 squared over the swing. The weights come from the refitted exponent. The fit of `make tables` gives 2.19 from the square-law factor of a 10 by 10 um device and 1.85 from its current at a fixed 280 mV overdrive, the same within 0.01 at every process corner. The first cut takes 2.0 between the two, which gives a purely PTAT V_R1 and a constant swing, and the pvt bench shows what is left.
      - pvt over the 3 by 3 grid at every corner (exists). The model's 1 C record (not built yet).
    * - 2
      - With a divider current that grows with temperature, V_hi rose past vdd less 150 mV at ss, 85 C, 1.08 V, and the mirror's drain-source voltage shrank when hot.
@@ -59,7 +59,7 @@ First review
      - Whole-circuit transients from power-down for every trim and grid point would not finish inside CI's time on a two-core machine.
      - erodes the CI margin
      - The trim, pvt, trimstep and model runs start warm and average 4 output periods after 2 settling ones. Only osc and bias_start start from power-down.
-     - Every command bench prints its CPU time (exists).
+     - The warm start in every command bench that runs the whole circuit (exists). The time of the whole-circuit deck per simulated microsecond is in the README (exists).
 
 Second reading
 --------------

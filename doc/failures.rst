@@ -22,13 +22,18 @@ PTAT cell
 - Low-voltage NMOS copies of 8 um length changed their current by 11 % between 0.25 V and 0.55 V of drain voltage, and this drifted by 2 % over temperature. The I_R1 sink, the PTAT sink of the I_Z branch and the constant current are cascoded from a stacked diode.
 - The first start-up sense node was pulled up too hard, so the kick stayed on at about 20 nA and offset the amplifier by 11 mV. The pull-up is now gated and draws about 15 nA.
 - A 17 nA diode driving 7 pF of DAC gates made I_R1 settle in 10.8 us after enable. The DAC units were made smaller and the sink and source DACs got separate diodes.
-- With no current in the bipolar transistors the power-down operating point did not converge at ss, -20 C. A trickle of about 0.1 uA per branch was added, which leaves 0.25 to 0.53 uA of supply current in power-down. This is still open.
+- With no current in the bipolar transistors the power-down operating point did not converge at ss, -20 C. A trickle of about 0.1 uA per branch was added first, which left 0.25 to 0.53 uA in power-down. The trickle was replaced by NMOS clamps that hold both emitter nodes at vss in power-down. The power-down current is now 1.3 nA at typical and 54 nA at ff, 85 C, 1.32 V, where 36 nA is the off-leakage of the trim inverters.
+- Clamps of 0.5 by 2 um raised V_R1 by 1.1 % at ff, 85 C, because long lv NMOS devices leak more than minimum-length ones there. They are now 0.15 by 0.13 um. Clamp gates of 1 um2 drew about 4.6 nA each from the enable inverter at ff, 85 C, 1.32 V.
+- The VBE/R loop had 58 to 60 degrees of phase margin. A resistor of 57 to 224 kohm in series with its Miller capacitor did not help. The capacitor was raised from 0.7 pF to 1.5 pF, which gives 69 to 73 degrees at the three corners.
 
 Comparator and multiplexers
 ---------------------------
 
 - A first comparator whose load latched directly took 40 ns from the input crossing to its output. The latched side rests near the rail and must slew back with sub-microampere currents.
-- A mirror-load first stage with hysteresis fed back from the output took 27 ns, because its high-impedance output also rests near a rail. The present design uses a preamplifier of gain 8, a latch at 1.7 times its diodes and an output mirror. It reaches 20 to 27 ns, which is still above the latency budget.
+- A mirror-load first stage with hysteresis fed back from the output took 27 ns, because its high-impedance output also rests near a rail. A second design with a preamplifier of gain 8, a latch and an output mirror reached 20 to 27 ns with 30.7 fF of input capacitance.
+- The present comparator has a weakly cross-coupled preamplifier, a mirror stage and a balanced third stage, with its hysteresis made by a current of ib/8 switched onto the preamplifier node that holds the state. Its latency from the crossing to phi, averaged over a pair, is 11.6 ns at typical, 13.0 ns at ss, -20 C, 1.08 V and 14.0 ns at ss, 85 C, 1.08 V, with ideal test capacitors (test decks outside the benches). The slow corners are still above the 12 ns budget. About 5 to 6 ns of every latency is half the hysteresis divided by the ramp's slope.
+- Comparing the second stage's high-impedance node directly against an inverter threshold gave 3 to 5 mV of systematic offset, because the mirror devices saw unequal drain voltages. The third stage is a copy of the second stage's diode branch, so it balances where the second stage does.
+- NMOS hysteresis switches kicked the preamplifier nodes against the decision at ff, 85 C, and cmp bounced twice per crossing. Each node now has a same-size dummy driven by the opposite phase. PMOS switches were tried first and lost the hysteresis at ss, -20 C (1.0 mV).
 - Minimum-size multiplexer switches left the negative input 5 mV off V_lo after 500 ns at ss, because at 0.58 V on a 1.08 V supply both devices of each transmission gate are nearly off. The switches were widened to 1 um (NMOS) and 2 um (PMOS).
 
 Sequencer co-simulation
@@ -41,7 +46,16 @@ Sequencer co-simulation
 Start-up on a supply ramp
 -------------------------
 
-On a 20 us supply ramp with en tied high the current generator did not start. Its discharge current crept to 0.35 uA by 49 us, so the copy of I_dis never exceeded half of I_Z, bias_good stayed low and the oscillator never left reset (`signoff sim` of bias_start at typical). With an enable step on a steady supply the same circuit started. This is open.
+On a 20 us supply ramp with en tied high the current generator did not start. Its discharge current crept to 0.35 uA by 49 us, so the copy of I_dis never exceeded half of I_Z, bias_good stayed low and the oscillator never left reset (`signoff sim` of bias_start at typical). The kick on gp was released when g1 passed about 0.2 V, but the PTAT sink and the diode loop hold g1 near 0.28 V while the core current is still near zero. The kick now runs while a copy of I_dis is below a quarter of I_Z, gated with the inverted enable, and the oscillator starts from the ramp at typical and at ss, -20 C, 1.08 V. The old g1 inverter also drew 235 nA while running, because its PMOS saw a 0.73 V gate drive, and it was removed.
+
+The first reference of that comparison had a different length from the I_Z diode. At ff, 85 C, DIBL raised its current by 35 %, the threshold rose above the operating current, and the kick held gp as a regulator while cgen drew 24 uA. The reference now has the diode's length.
+
+A slew boost that pulled gp down while d3 was far below d1 drove I_dis to 2.35 uA, because d1 sits above g1 during start-up while the diode loop lags, so d3 below d1 does not mean that the current is low. It was dropped.
+
+Settling of the current generator
+---------------------------------
+
+I_dis needs 30 to 49 us to come within 1 % of its final value after enable or after a supply ramp (`signoff sim` of bias_start at typical and at ss, -20 C, 1.08 V). Three causes were found. d3 has about 70 times the gain of gp, so ota_mirror leaves its linear range for gp errors above about 1 mV, and d3 cannot fall more than about 0.2 V below d1 before the top M3 device enters triode, which caps the amplifier's correcting current near 0.15 uA. The two loops share a slow, underdamped mode with a period near 20 us. The 30 pF lv-PMOS capacitor on gp leaks about 13 nA of gate current at typical, which ota_mirror must supply, and which appears as 30 mV between d3 and d1. Degenerating both amplifiers' input pairs widened their linear range but did not shorten the tail. The first attempt (larger and smaller gp capacitance, a Miller capacitor from gp to d3, faster amplifier tails, a diode-mode start-up) and the second attempt (the current-sensing kick and the degenerated pairs) are recorded here. The row start_cgen stays open.
 
 Mismatch samples
 ----------------
