@@ -22,7 +22,7 @@ xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
 xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
 bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
 blo lo 0 v = v(v_lo)
-.tran 20n {stop}u
+.tran 200n {stop}u
 .control
 save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]
 run
