@@ -48,11 +48,20 @@ CASES = {
 }
 
 
+# The discharge current dips for a few ns at every event, while its drain node is open, so
+# both currents are judged as running averages over about one output period.
+WINDOW = 1e-6
+
+
 def settling(time, values, start):
-    """Time after start when values last left 1 % of their final value."""
-    values = np.abs(values)
-    outside = np.nonzero(np.abs(values / values[-1] - 1) > 0.01)[0]
-    last = time[outside[-1] + 1] if len(outside) else time[0]
+    """Time after start when the running average last left 1 % of its final value."""
+    grid = np.arange(time[0], time[-1], 5e-9)
+    values = np.interp(grid, time, np.abs(values))
+    width = int(round(WINDOW / 5e-9))
+    average = np.convolve(values, np.ones(width) / width, mode="valid")
+    centres = grid[width // 2:width // 2 + len(average)]
+    outside = np.nonzero(np.abs(average / average[-1] - 1) > 0.01)[0]
+    last = centres[outside[-1] + 1] if len(outside) else centres[0]
     return max(0.0, last - start)
 
 

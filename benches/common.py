@@ -161,6 +161,63 @@ def bias(rch="vdd", enable=False, **cut):
     return BIAS.format(rch=rch, enable=level, **names)
 
 
+def nodeset(path, inside=None, prefix="", card="nodeset", outside=()):
+    """A .nodeset (or .ic) line for node voltages at the end of a transient.
+
+    With inside, only the nodes whose names start with one of its entries are taken, less
+    those in outside, and prefix is put before each name, so that a block bench can guide the
+    whole circuit.
+    """
+    from lasosc import raw
+
+    plot = raw.read(path)
+    lines = []
+    for name, kind in zip(plot.names, plot.kinds):
+        if kind != "voltage" or name.lower() == "time":
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        if node in outside:
+            continue
+        if inside is None or any(node == entry or node.startswith(entry + ".") for entry in inside):
+            lines.append(f".{card} v({prefix}{node})={plot[name].real[-1]:.6g}")
+    if not lines:
+        raise BenchError(f"{path}: no node voltages")
+    return "\n".join(lines)
+
+
+# bias nets and blocks that the whole circuit shares with the bias bench, by the same names
+SHARED = ["xptat", "xcgen", "xthr", "g1", "g3", "i_th", "i_z", "ib_cgen", "ib_thr", "v_hi", "v_lo",
+          "i_dis"]
+
+# bias_good's latch and gate stay free, so that the warm start can clear the latch
+LOGIC = ["xcgen.seen", "xcgen.qb", "xcgen.qp1", "xcgen.qp2", "xcgen.bgn", "xcgen.gn1"]
+
+SETTLE = """bias blocks settling from an enable step
+{header}
+{cells}
+.include cells/cgen.spice
+{bias}
+{trim}
+.tran 200n {stop}u
+.control
+run
+write {name}.raw all
+.endc
+.end
+"""
+
+
+def settled_bias(corner, folder, name, code, header=None, stop_us=80):
+    """Initial conditions for the whole circuit from the bias blocks' start-up at a code, and v_hi."""
+    from lasosc import raw
+
+    deck = SETTLE.format(header=header or corner.header, cells=corner.netlist, bias=bias(enable=True),
+                         trim=trim_sources(code), stop=stop_us, name=name)
+    run(deck, folder, name)
+    path = Path(folder) / f"{name}.raw"
+    return nodeset(path, inside=SHARED, prefix="xdut.", card="ic", outside=LOGIC), float(raw.read(path)["v_hi"].real[-1])
+
+
 def cosim_text():
     """The sequencer cell with the project root filled in, as the tool does for decks."""
     text = cell_text("sequencer_cosim").replace("$ROOT", str(ROOT))

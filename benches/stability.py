@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, run, trim_sources
-from lasosc import raw
+from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, nodeset, run, trim_sources
 
 # figure, parent cell, net, instances moved to the probe's far side, which side they are
 LOOPS = {
@@ -58,19 +57,6 @@ wrdata {loop}.txt t
 .endc
 .end
 """
-
-
-def nodeset(path):
-    """A .nodeset line for every node voltage at the end of a transient."""
-    plot = raw.read(path)
-    lines = []
-    for name, kind in zip(plot.names, plot.kinds):
-        if kind == "voltage" and name.lower() != "time":
-            node = name[2:-1] if name.lower().startswith("v(") else name
-            lines.append(f".nodeset v({node})={plot[name].real[-1]:.6g}")
-    if not lines:
-        raise BenchError(f"{path}: no node voltages")
-    return "\n".join(lines)
 
 
 def margin(path):

@@ -1,16 +1,20 @@
 """Whole circuit from a warm start: bias at its operating point, en high, capacitors at v_hi.
 
-d_cosim keeps the sequencer's outputs low in the operating point and sends Icarus's reset
-values 100 ps later, so the operating point sees every switch open. The preset makes the
-analog side agree with the reset that follows: both capacitors at v_hi from a first operating
-point, tdelay's stages at phi high, and bias_good's latch cleared so that Icarus is reset at
-time zero and released once the latch sets again.
+With the sequencer in the loop and no guide, the DC solver failed at ss, -20 C, 1.08 V, where
+the bipolar model's temperature limiting received NaN. The bias nodes are therefore held, for
+the operating point only, at their voltages at the end of a start-up transient of the bias
+blocks alone. uic is not used, because the kit's OSDI devices ignore it. d_cosim holds the
+sequencer's outputs low at time zero and sends Icarus's reset values 100 ps later. The preset
+makes the analog side agree with that reset: both capacitors at the settled v_hi, tdelay's
+stages at phi high, and bias_good's latch cleared so that Icarus is reset at time zero and
+released once the latch sets again.
 """
 
 import numpy as np
 
-from benches.common import BenchError, cosim_text, run, trim_sources
+from benches.common import BenchError, cosim_text, run, settled_bias, trim_sources
 from lasosc import periods, raw
+from lasosc.osc import time_average
 from lasosc.periods import WaveformError
 
 # output periods skipped, then averaged
@@ -44,27 +48,17 @@ write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 """
 
 
-OPERATING_POINT = """.control
-op
-let vhi = v(xdut.v_hi)
-print vhi
-.endc
-"""
-
-
 def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
     fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
                   trim=trim_sources(code), stop=stop_us, name=name, cosim=cosim_text())
 
-    # first the operating point, for the capacitors' preset
-    deck = DECK.format(preset="", **fields)
-    deck = deck[:deck.index(".tran")] + OPERATING_POINT + ".end\n"
-    high = run(deck, folder, name + "_op").get("vhi")
-    if high is None or not 0.3 < high < (vdd or corner.vdd):
-        raise BenchError(f"{name}: v_hi {high} V at the operating point")
-    preset = (f".ic v(xdut.ca)={high:.6f} v(xdut.cb)={high:.6f} v(xdut.xcgen.seen)=0\n"
+    # the bias blocks' own start-up gives the initial state and the capacitors' preset
+    guide, high = settled_bias(corner, folder, name + "_bias", code, header=fields["header"])
+    if not 0.3 < high < (vdd or corner.vdd):
+        raise BenchError(f"{name}: v_hi {high} V at the end of the bias start-up")
+    preset = (f"{guide}\n.ic v(xdut.ca)={high:.6f} v(xdut.cb)={high:.6f} v(xdut.xcgen.seen)=0\n"
               ".ic v(xdut.xdel.a)=0 v(xdut.xdel.s)={vdd} v(xdut.xdel.t)=0")
     run(DECK.format(preset=preset, **fields), folder, name)
     plot = raw.read(folder / f"{name}.raw")
@@ -72,11 +66,14 @@ def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
     phi = plot["v(xdut.phi)"]
     supply = vdd if vdd is not None else corner.vdd
 
-    # the warm start must begin at the settled bias
+    # the warm start must begin at the settled bias; averages over 1 us step over the
+    # discharge current's short dips at each event
     current = np.abs(plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"])
-    drift = abs(current[0] / current[-1] - 1)
+    first = time_average(time, current, 0, 1e-6)
+    last = time_average(time, current, time[-1] - 1e-6, time[-1])
+    drift = abs(first / last - 1)
     if drift > 0.01:
-        raise BenchError(f"{name}: discharge current moved {drift:.1%} from the operating point")
+        raise BenchError(f"{name}: discharge current moved {drift:.1%} from its warm-start value")
 
     rising = periods.rising_edges(time, phi, supply / 2)
     if len(rising) < SETTLE_PAIRS + AVERAGE_PAIRS + 1:

@@ -14,8 +14,8 @@ xbdpd i_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * loops
 xotad vdd vss i_b d1 i_r1_snk i_r1_src en ota_diode
 xotam vdd vss i_b d3 d1 gp en ota_mirror
-xccd i_r1_src d1 cap_cmim w=60u l=60u           ; 5.4 pf miller from the ota output to d1, 74 deg at 63 khz
-xcgp vdd gp vdd vdd sg13_lv_pmos w=50u l=50u     ; 30 pf on gp keeps the mirror loop under the diode loop, 60 deg at ss
+xccd i_r1_src d1 cap_cmim w=42u l=42u           ; 2.6 pf miller from the ota output to d1, diode loop near 100 khz
+xcgp vdd gp vdd vdd sg13_lv_pmos w=46u l=46u     ; about 25 pf on gp, the mirror loop crosses below the diode loop with 60 deg at tt
 
 * discharge current mirror
 xdd i5 i5 vss vss sg13_lv_nmos w=10u l=20u      ; 200 um2 each for 0.3 % matching

@@ -77,7 +77,7 @@ Second reading
      - On a slow supply ramp with en high, bias_good can rise with v_hi only just above v_lo while the comparator still reads low, so evt is high at release and no rising edge ever comes.
      - dead clock
      - The sequencer releases its reset only when bias_good is high and cmp is high, and latches the release.
-     - The sequencer bench's release case (exists). A whole-circuit run on a slow ramp (not built yet, listed).
+     - The sequencer bench's release case (exists). bias_start's 20 us supply ramp with en high on the whole circuit, with the project's row wake_after_start on the time to ready (exists). A ramp of 1 ms is not built yet and is listed.
    * - 2
      - On a 1 ms supply ramp with en high the swing is limited by vdd, the half-periods are several times short, and the wake gate passes a fast clock.
      - wake_pairs on a slow ramp
@@ -87,7 +87,7 @@ Second reading
      - Each recharge pulls v_hi towards v_lo, and a live v_hi above v_lo condition in bias_good could reset the running sequencer.
      - reset in mid-run
      - The v_hi above v_lo condition is latched once met after enable and cleared only by en low or loss of current. Only the current comparison stays live. The 19 pF reservoir on v_hi keeps the dip near 20 mV.
-     - osc (exists, ready must stay high).
+     - osc counts every fall of the sequencer's reset after its first release, judged by the project's row no_reset_in_run (exists).
    * - 4
      - The OTAs, start-up and power-down switches of the current generator are never drawn, and no configuration runs DRC or LVS.
      - extracted rows judged on schematics
