@@ -57,6 +57,24 @@ Settling of the current generator
 
 I_dis needs 30 to 49 us to come within 1 % of its final value after enable or after a supply ramp (`signoff sim` of bias_start at typical and at ss, -20 C, 1.08 V). Three causes were found. d3 has about 70 times the gain of gp, so ota_mirror leaves its linear range for gp errors above about 1 mV, and d3 cannot fall more than about 0.2 V below d1 before the top M3 device enters triode, which caps the amplifier's correcting current near 0.15 uA. The two loops share a slow, underdamped mode with a period near 20 us. The 30 pF lv-PMOS capacitor on gp leaks about 13 nA of gate current at typical, which ota_mirror must supply, and which appears as 30 mV between d3 and d1. Degenerating both amplifiers' input pairs widened their linear range but did not shorten the tail. The first attempt (larger and smaller gp capacitance, a Miller capacitor from gp to d3, faster amplifier tails, a diode-mode start-up) and the second attempt (the current-sensing kick and the degenerated pairs) are recorded here. The row start_cgen stays open.
 
+The third attempt added two dead-zone boost pairs to ota_mirror, which sink from or source into gp only while d3 is far from d1, because the main pair alone can give only about 0.15 uA once M3 leaves saturation. The Miller capacitor of the diode loop went from 5.4 pF to 2.6 pF and the capacitor on gp from 30 pF to about 25 pF. A 128 um2 boost device cost 17 degrees of mirror margin through its gate load, so the boost devices are 4 um2. I_dis now settles in 15.6 us after enable at typical, 8.9 us at ss and 24.4 us at ff (local `signoff run` on commit 95fd25f). At typical the PTAT cell's own dip of I_R1 to 0.25 uA at 4 us limits it.
+
+The first start-up bench judged the current in the I_dis mirror's diode at every sample. That current dips by 3.5 % for about 5 ns at every event, while the i_dis node is open between the two switches and the output device's gate-drain charge pulls its gate, so the bench reported the last event before the end of the run whatever the loops did. The bench now judges a running average over 1 us.
+
+Loop gain at ff
+---------------
+
+At ff, 85 C, 1.32 V the diode loop's return ratio reads -74 at DC with the mirror loop closed, so the stability bench stops there and the PTAT and v_hi loops are not judged at that corner. The transient settles at ff, so the loop opened at the diode amplifier's output probably has a right-half-plane pole, which a Bode reading cannot judge. The bench was first suspected of a wrong operating point, and now takes its operating point from the end of a start-up transient, but the reading stayed. This is open.
+
+Warm starts with the co-simulated sequencer
+--------------------------------------------
+
+- At time zero d_cosim holds the sequencer's outputs low and sends Icarus's reset values 100 ps later. With en high from the start, bias_good was already high in the operating point, so the sequencer was never reset, phi stayed low and evt stayed high, and the oscillator never started. The warm start clears bias_good's latch with an initial condition, so that Icarus sees a reset at time zero.
+- tdelay's stages then still held the operating point's phi low, so its output fell 170 ps after the release and toggled phi at once. Its stages are preset to phi high.
+- With the sequencer in the loop the DC solver failed at ss, -20 C, 1.08 V, where the bipolar model's temperature limiting received NaN. The bias nodes are now held, for the operating point only, at the end of a start-up transient of the bias blocks alone. uic was tried first, but the kit's OSDI devices ignore it, and the current generator restarted from zero.
+- The first version also held the nodes of bias_good's latch and gate at their settled values, which kept bias_good high against the cleared latch. Those nodes are left free.
+- The bipolar model stopped a warm run with "timestep too small" at tt, -20 C, 1.32 V and at ss, 85 C, 1.08 V, and two mismatch samples at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node). With it the tt grid point's deck ran through alone, and `signoff sim` of trimstep at ss measured 0.46 %. The mismatch samples were not rerun before the next full run.
+
 Mismatch samples
 ----------------
 
