@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 import oscgen
+from conftest import CASES
 from lasosc import osc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,7 +100,7 @@ def test_garbled_and_missing_raw(tmp_path, capsys):
     code, out, err, _ = run(tmp_path, capsys)
     assert code != 0 and out == "" and "osc.raw: cannot read" in err
 
-    blob = (Path(__file__).parent / "cases" / "truncated_binary.raw").read_bytes()
+    blob = (CASES / "truncated_binary.raw").read_bytes()
     (tmp_path / "osc.raw").write_bytes(blob)
     code, out, err, _ = run(tmp_path, capsys)
     assert code != 0 and out == "" and "binary data ends" in err

@@ -5,7 +5,7 @@ import pytest
 
 from lasosc import periods, raw
 
-CASES = Path(__file__).parent / "cases"
+from conftest import CASES
 THRESHOLD = 0.6
 
 

@@ -6,7 +6,7 @@ import pytest
 from lasosc import raw
 from lasosc.raw import RawFileError
 
-CASES = Path(__file__).parent / "cases"
+from conftest import CASES
 
 
 def test_binary_and_ascii_of_the_same_wave_read_equal():

@@ -1,10 +1,12 @@
-"""Writes the raw files in this folder. Run from the project root:
+"""Writes the raw files that the tests read, into build/tests/cases unless told otherwise:
 
-    python3 tests/cases/make_cases.py
+    python3 tests/cases/make_cases.py [FOLDER]
 
-rc_ascii.raw and rc_binary.raw are ngspice's own output of rc.sp (ngspice -b rc.sp, run here).
+The rc_*, ac_* and both_binary files are ngspice's own output of rc.sp, run in that folder.
 """
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,41 +38,51 @@ def edges_from_halves(first, halves):
     return first + np.concatenate([[0.0], np.cumsum(halves)])
 
 
-def write_square(name, halves, start_high=False, binary=False, title=""):
+def write_square(out, name, halves, start_high=False, binary=False, title=""):
     edges = edges_from_halves(1e-6, halves)
     time, level = square(edges, edges[-1] + 0.3e-6, start_high)
-    raw.write(HERE / name, ["time", "v(xdut.phi)"], [time, level], binary=binary,
+    raw.write(out / name, ["time", "v(xdut.phi)"], [time, level], binary=binary,
               title=f"{title}, written by tests/cases/make_cases.py")
     return time, level
 
 
-def main():
+def simulate(out):
+    """ngspice's own raw files of rc.sp; a missing or failing ngspice stops the tests."""
+    shutil.copy(HERE / "rc.sp", out / "rc.sp")
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=out, check=True, capture_output=True)
+
+
+def main(out=HERE.parents[1] / "build" / "tests" / "cases"):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    simulate(out)
+
     # 1 MHz, chopped 0.51/0.49 us, ten pairs
     halves = [0.51e-6, 0.49e-6] * 10
-    write_square("square_ascii.raw", halves, binary=False, title="square wave 1 MHz")
-    write_square("square_binary.raw", halves, binary=True, title="square wave 1 MHz")
+    write_square(out, "square_ascii.raw", halves, binary=False, title="square wave 1 MHz")
+    write_square(out, "square_binary.raw", halves, binary=True, title="square wave 1 MHz")
 
     # faults
     doubled = [0.51e-6, 0.49e-6] * 4 + [1.02e-6, 0.98e-6] + [0.51e-6, 0.49e-6] * 4
-    write_square("square_doubled.raw", doubled, title="square wave 1 MHz, fifth pair doubled")
+    write_square(out, "square_doubled.raw", doubled, title="square wave 1 MHz, fifth pair doubled")
     missing = [0.51e-6, 0.49e-6] * 4 + [1.0e-6] + [0.51e-6, 0.49e-6] * 4
-    write_square("square_missing.raw", missing, title="square wave 1 MHz, one event missing")
-    write_square("square_inverted.raw", halves, start_high=True, title="square wave 1 MHz, starts high")
+    write_square(out, "square_missing.raw", missing, title="square wave 1 MHz, one event missing")
+    write_square(out, "square_inverted.raw", halves, start_high=True, title="square wave 1 MHz, starts high")
 
     # truncated and garbled copies of the square wave
-    text = (HERE / "square_ascii.raw").read_text().splitlines(keepends=True)
-    (HERE / "truncated_ascii.raw").write_text("".join(text[:120]))
-    blob = (HERE / "square_binary.raw").read_bytes()
-    (HERE / "truncated_binary.raw").write_bytes(blob[:-100])
+    text = (out / "square_ascii.raw").read_text().splitlines(keepends=True)
+    (out / "truncated_ascii.raw").write_text("".join(text[:120]))
+    blob = (out / "square_binary.raw").read_bytes()
+    (out / "truncated_binary.raw").write_bytes(blob[:-100])
     garbled = list(text)
     garbled[100] = "\t1.2000000000000000e+00x\n"
-    (HERE / "garbled_value.raw").write_text("".join(garbled))
+    (out / "garbled_value.raw").write_text("".join(garbled))
     garbled = list(text)
     garbled[4] = "No. Points: forty\n"
-    (HERE / "garbled_header.raw").write_text("".join(garbled))
+    (out / "garbled_header.raw").write_text("".join(garbled))
     noise = np.random.default_rng(1).integers(0, 256, 600, dtype=np.uint8).tobytes()
-    (HERE / "garbled_binary.raw").write_bytes(noise)
+    (out / "garbled_binary.raw").write_bytes(noise)
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
