@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lasosc import raw
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -168,8 +170,6 @@ def nodeset(path, inside=None, prefix="", card="nodeset", outside=()):
     those in outside, and prefix is put before each name, so that a block bench can guide the
     whole circuit.
     """
-    from lasosc import raw
-
     plot = raw.read(path)
     lines = []
     for name, kind in zip(plot.names, plot.kinds):
@@ -209,13 +209,12 @@ write {name}.raw all
 
 def settled_bias(corner, folder, name, code, header=None, stop_us=80):
     """Initial conditions for the whole circuit from the bias blocks' start-up at a code, and v_hi."""
-    from lasosc import raw
-
     deck = SETTLE.format(header=header or corner.header, cells=corner.netlist, bias=bias(enable=True),
                          trim=trim_sources(code), stop=stop_us, name=name)
     run(deck, folder, name)
     path = Path(folder) / f"{name}.raw"
-    return nodeset(path, inside=SHARED, prefix="xdut.", card="ic", outside=LOGIC), float(raw.read(path)["v_hi"].real[-1])
+    high = float(raw.read(path)["v_hi"].real[-1])
+    return nodeset(path, inside=SHARED, prefix="xdut.", card="ic", outside=LOGIC), high
 
 
 def cosim_text():
