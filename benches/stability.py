@@ -1,5 +1,7 @@
 """Loop gain of the bias loops by Middlebrook's double injection, one ngspice run per loop."""
 
+import sys
+
 import numpy as np
 
 from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, nodeset, run, trim_sources
@@ -102,9 +104,19 @@ def main():
         deck = DECK.format(loop=tag, circuit=circuit, plot="ac1", load=load, driver=driver,
                            nodeset=nodeset(corner.folder / f"{tag}_settle.raw"))
         run(deck, corner.folder, tag)
-        pm, crossing = margin(corner.folder / f"{tag}.txt")
+
+        # A return ratio that a Bode reading cannot judge leaves its figure unprinted, so that
+        # any row judged at this corner reports it as not measured; the other loops go on.
+        try:
+            pm, crossing = margin(corner.folder / f"{tag}.txt")
+        except BenchError as error:
+            print(f"# {tag}: not judged: {error}")
+            print(f"{tag}: not judged: {error}", file=sys.stderr)
+            continue
         print(f"# {tag}: unity gain at {crossing / 1e3:.1f} kHz")
         figures.setdefault(figure, []).append(pm)
+    if not figures:
+        raise BenchError("no loop could be judged")
     for loop, values in figures.items():
         for value in values:
             print(f"pm_{loop}_deg = {value:.2f}")

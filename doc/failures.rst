@@ -61,10 +61,12 @@ The third attempt added two dead-zone boost pairs to ota_mirror, which sink from
 
 The first start-up bench judged the current in the I_dis mirror's diode at every sample. That current dips by 3.5 % for about 5 ns at every event, while the i_dis node is open between the two switches and the output device's gate-drain charge pulls its gate, so the bench reported the last event before the end of the run whatever the loops did. The bench now judges a running average over 1 us.
 
-Loop gain at ff
----------------
+Loop gain and a limit cycle at ff
+---------------------------------
 
-At ff, 85 C, 1.32 V the diode loop's return ratio reads -74 at DC with the mirror loop closed, so the stability bench stops there and the PTAT and v_hi loops are not judged at that corner. The transient settles at ff, so the loop opened at the diode amplifier's output probably has a right-half-plane pole, which a Bode reading cannot judge. The bench was first suspected of a wrong operating point, and now takes its operating point from the end of a start-up transient, but the reading stayed. This is open.
+At ff, 85 C, 1.32 V the diode loop's return ratio reads -74 at DC with the mirror loop closed, so a Bode reading cannot judge it. The bench was first suspected of a wrong operating point and now takes its operating point from the end of a start-up transient, but the reading stayed. The stability bench now leaves that figure unprinted with a message and goes on, because the diode loop's row is judged at ss only. At ff the mirror loop reads 86.5 degrees, the PTAT loops 69.6 and 72.1 and the v_hi loop 62.2 and 65.6 (`signoff sim` of stability at ff).
+
+Three of 40 mismatch samples at ff do not settle. Sample 12 still swings by 6 % of I_dis between 350 and 400 us, so the current generator has a limit cycle there, which agrees with the diode loop's reading. The mismatch bench reports those samples as failed runs, and code_margin has no value at ff until the current generator is stable there. This is open.
 
 Warm starts with the co-simulated sequencer
 --------------------------------------------
@@ -73,7 +75,7 @@ Warm starts with the co-simulated sequencer
 - tdelay's stages then still held the operating point's phi low, so its output fell 170 ps after the release and toggled phi at once. Its stages are preset to phi high.
 - With the sequencer in the loop the DC solver failed at ss, -20 C, 1.08 V, where the bipolar model's temperature limiting received NaN. The bias nodes are now held, for the operating point only, at the end of a start-up transient of the bias blocks alone. uic was tried first, but the kit's OSDI devices ignore it, and the current generator restarted from zero.
 - The first version also held the nodes of bias_good's latch and gate at their settled values, which kept bias_good high against the cleared latch. Those nodes are left free.
-- The bipolar model stopped a warm run with "timestep too small" at tt, -20 C, 1.32 V and at ss, 85 C, 1.08 V, and two mismatch samples at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node). With it the tt grid point's deck ran through alone, and `signoff sim` of trimstep at ss measured 0.46 %. The mismatch samples were not rerun before the next full run.
+- The bipolar model stopped a warm run with "timestep too small" at tt, -20 C, 1.32 V and at ss, 85 C, 1.08 V, and mismatch samples at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node) and gmin = 1e-11. With rshunt alone the tt grid point's deck ran through, pvt measured 1.55 to 2.82 % at the three corners and trimstep 0.43 to 0.62 % (`.ci/run` on commit 1921901), but one ss mismatch sample still stopped, and gmin cleared it when rerun alone. The whole-circuit ramp of bias_start at ff stopped at 40.3 us with "timestep too small, cause unrecorded" in that same run, and was not rerun before the next.
 
 Mismatch samples
 ----------------

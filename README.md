@@ -61,7 +61,7 @@ The figures below come from one local `signoff run signoff/lasosc.toml` on commi
 | function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 0.971 | | | met |
 | function_corners | 0.75 to 1.25 MHz | 0.971 | 0.950 | 0.940 | met |
 | trimmed_typical, error at the trimmed code | ±0.5 % | 0.018 (code 72) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | 1.53 (8 of 9 points) | 8 of 9 points | 2.57 | see below |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | 1.55 | 2.82 | 2.57 | met (`.ci/run` on 1921901) |
 | trim_step, block DC / whole circuit | 0.8 % | 0.43 / 0.43 | 0.45 / 0.46 (`signoff sim`, after rshunt) | 0.62 / 0.56 (code 63 to 64) | met |
 | code_margin, needed code | 13 to 114 | -45.0 to 119.7 | 5.9 to 120.0 | -32.2 to 116.3 | open |
 | wake_pairs | 2 % | 0.62 | 0.02 | 3.21 | open at ff |
@@ -69,15 +69,15 @@ The figures below come from one local `signoff run signoff/lasosc.toml` on commi
 | cap_headroom | 150 mV | | 349 | | met |
 | pm_mirror_loop | 60 deg | | 65.6 | | met |
 | pm_diode_loop | 60 deg | | 76.1 | | met |
-| pm_ptat_loop (two loops) | 60 deg | 71 | 70 | not measured | open at ff |
-| pm_vhi_loop (with and without a capacitor) | 60 deg | 63 to 67 | 65 to 68 | not measured | open at ff |
+| pm_ptat_loop (two loops) | 60 deg | 71 | 70 | 69.6, 72.1 | met (ff from `signoff sim`) |
+| pm_vhi_loop (with and without a capacitor) | 60 deg | 63 to 67 | 65 to 68 | 62.2, 65.6 | met (ff from `signoff sim`) |
 | start_cgen, enable / ramp | 10 us | 15.6 / 3.8 | 8.9 / 6.8 | 24.4 / 20.4 | open |
 | start_ptat, enable / ramp | 10 us | 8.1 / 0.3 | 7.2 / 2.4 | 7.1 / 0.7 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | wake_after_start (project's own), enable / ramp | 15 us | 15.4 / 1.0 | 16.9 / 3.9 | 12.8 / 3.5 | open |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 
-In that run the pvt bench stopped on the bipolar model ("timestep too small") at one grid point at tt (-20 C, 1.32 V) and one at ss (85 C, 1.08 V), and the whole-circuit part of trimstep stopped the same way at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node). With it the tt grid point's deck ran through alone, and `signoff sim` of trimstep at ss gave the figure in the table. The stability figures at tt come from `signoff sim` of stability on the same day. The stretch goal of ±1.5 % over temperature and supply is not met at ff (2.57 %).
+In that run the pvt bench stopped on the bipolar model ("timestep too small") at one grid point at tt (-20 C, 1.32 V) and one at ss (85 C, 1.08 V), and the whole-circuit part of trimstep stopped the same way at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node). With it the tt grid point's deck ran through alone, and `signoff sim` of trimstep at ss gave the figure in the table. The stability figures at tt come from `signoff sim` of stability on the same day. The stretch goal of ±1.5 % over temperature and supply is not met (1.55 % at tt, 2.82 % at ss, 2.57 % at ff). At ff the current generator has a limit cycle in three of 40 mismatch samples, and its diode loop cannot be judged by a Bode reading there (see doc/failures.rst), so code_margin has no value at ff and the run does not reach SIGNOFF OPEN yet.
 
 The first whole-circuit deck, osc at tt_27C_1v20 for 41 us, took 184 s on one thread when run alone with `signoff sim` (4.5 s per simulated microsecond, against the plan's 5 s). In the full run above, with eight ngspice processes on eight cores, the same deck took 233 s (5.7 s per microsecond).
 
