@@ -75,7 +75,7 @@ Warm starts with the co-simulated sequencer
 - tdelay's stages then still held the operating point's phi low, so its output fell 170 ps after the release and toggled phi at once. Its stages are preset to phi high.
 - With the sequencer in the loop the DC solver failed at ss, -20 C, 1.08 V, where the bipolar model's temperature limiting received NaN. The bias nodes are now held, for the operating point only, at the end of a start-up transient of the bias blocks alone. uic was tried first, but the kit's OSDI devices ignore it, and the current generator restarted from zero.
 - The first version also held the nodes of bias_good's latch and gate at their settled values, which kept bias_good high against the cleared latch. Those nodes are left free.
-- The bipolar model stopped a warm run with "timestep too small" at tt, -20 C, 1.32 V and at ss, 85 C, 1.08 V, and mismatch samples at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node) and gmin = 1e-11. With rshunt alone the tt grid point's deck ran through, pvt measured 1.55 to 2.82 % at the three corners and trimstep 0.43 to 0.62 % (`.ci/run` on commit 1921901), but one ss mismatch sample still stopped, and gmin cleared it when rerun alone. The whole-circuit ramp of bias_start at ff stopped at 40.3 us with "timestep too small, cause unrecorded" in that same run, and was not rerun before the next.
+- The bipolar model stopped a warm run with "timestep too small" at tt, -20 C, 1.32 V and at ss, 85 C, 1.08 V, and mismatch samples at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node) and gmin = 1e-11. With rshunt alone the tt grid point's deck ran through, pvt measured 1.55 to 2.82 % at the three corners and trimstep 0.43 to 0.62 % (`.ci/run` on commit 1921901), but one ss mismatch sample still stopped, and gmin cleared it when rerun alone. The whole-circuit ramp of bias_start at ff stopped at 40.3 us with "timestep too small, cause unrecorded" in that same run. In the next `.ci/run` (commit 24e0ffa, with gmin) the stability bench judged every loop at every corner, but the enable step of bias_start at tt stopped with "timestep too small" instead. The whole-circuit start-up decks are therefore still not robust, and this is open.
 
 Mismatch samples
 ----------------
