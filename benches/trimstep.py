@@ -1,8 +1,8 @@
 """Trim steps from the PTAT cell at every code, confirmed on the whole circuit at the largest."""
 
-from benches import warm
 import numpy as np
 
+from benches import warm
 from benches.common import BenchError, Corner, fail, run
 
 CODES = range(128)

@@ -52,7 +52,10 @@ def simulate(out):
     subprocess.run(["ngspice", "-b", "rc.sp"], cwd=out, check=True, capture_output=True)
 
 
-def main(out=HERE.parents[1] / "build" / "tests" / "cases"):
+OUT = HERE.parents[1] / "build" / "tests" / "cases"
+
+
+def main(out=OUT):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     simulate(out)
