@@ -1,5 +1,6 @@
 CONFIG := signoff/lasosc.toml
 CORNER ?= tt_27C_1v20
+JOBS ?= 2
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy matplotlib pytest
@@ -9,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 -include mk/rtl.mk
 
-.PHONY: sim test tables signoff pending venv
+.PHONY: sim test tables signoff pending venv budget
 
 venv: $(VENV)/ready
 
@@ -27,6 +28,10 @@ test: rtl venv
 
 tables: venv
 	$(PYTHON) -m lasosc.tables build/tables
+
+budget: venv
+	$(PYTHON) -m benches.budget --out build/budget --jobs $(JOBS) > build/budget.txt
+	cat build/budget.txt
 
 signoff: rtl venv
 	signoff run $(CONFIG)

@@ -39,12 +39,13 @@ print idis swing cap_hi cap_mid cap_lo idis_before
 .end
 """
 
-STOP_US = 100
-CHECK_US = 80
+# the bias settles within 10 us of the enable step at 1 us, so 10 us of flat current closes a sample
+STOP_US = 30
+CHECK_US = 20
 
 
-def frequency(corner, code):
-    deck = DECK.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(enable=True),
+def frequency(corner, code, deck=DECK):
+    deck = deck.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(enable=True),
                        trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
     figures = run(deck, corner.folder, f"code_{code}")
     current, swing, high, middle, low, before = need(figures, "idis", "swing", "cap_hi", "cap_mid",
