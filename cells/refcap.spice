@@ -30,6 +30,16 @@ xdcap ca dis_an i_dis vdd sg13_lv_pmos w=0.5u l=0.13u
 xdcbn cb dis_bp i_dis vss sg13_lv_nmos w=0.5u l=0.13u
 xdcbp cb dis_bn i_dis vdd sg13_lv_pmos w=0.5u l=0.13u
 
+* dump switch, closed while neither capacitor is discharged, so that i_dis never floats
+xdmn1 dumpx dis_ap vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdmn2 dumpx dis_bp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdmp1 dmp1 dis_ap vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdmp2 dumpx dis_bp dmp1 vdd sg13_lv_pmos w=1u l=0.13u
+xdmin dumpn dumpx vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdmip dumpn dumpx vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdumpn i_dis dumpx v_hi vss sg13_lv_nmos w=0.5u l=0.13u   ; same size as a discharge gate
+xdumpp i_dis dumpn v_hi vdd sg13_lv_pmos w=0.5u l=0.13u
+
 * reference capacitors, 380 um2 each for 4.5 pf over the swing
 xca1 vss ca vss vss sg13_lv_nmos w=10u l=9.5u
 xca2 vss ca vss vss sg13_lv_nmos w=10u l=9.5u
@@ -48,4 +58,7 @@ cw_dis_an dis_an vss 2f
 cw_dis_ap dis_ap vss 2f
 cw_dis_bn dis_bn vss 2f
 cw_dis_bp dis_bp vss 2f
+cw_dumpx dumpx vss 2f
+cw_dumpn dumpn vss 2f
+cw_dmp1 dmp1 vss 2f
 .ends refcap

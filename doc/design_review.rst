@@ -93,3 +93,161 @@ Second reading
      - extracted rows judged on schematics
      - Not built yet. The whole current generator is to be drawn, with a configuration of kind analog.
      - Listed as not built yet.
+
+Third reading: the first cut, measured
+--------------------------------------
+
+The first cut was read as netlists and run at its corners and between them. These cases were shown by simulation. The plan was revised for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - 10
+     - At code 64 the 40 mismatch samples at typical spread from 0.79 to 1.48 MHz (σ of f 12.4 %). I_R1 reached R1 through three small copies in weak inversion, each adding 2 to 4 %, and the npn pair was one instance against eight.
+     - blocks code_margin at every corner
+     - The ΔVBE pair is built from 16 unit instances against 128. I_R1 reaches R1 as the PTAT cell's source current through one PMOS mirror from the core, and I_th reaches the divider through one mirror from the I_Z branch, with every device of 200 um2 or more at gm/ID of 10 or less. The PTAT amplifier's input pair is 400 um2 or more, and M1/M3 250 um2 each.
+     - mismatch, 40 samples at every corner (exists). The budget by contributor, `make budget`, recorded in the mismatch budget document (exists).
+   * - 11
+     - At 85 C the swing fell by 5 mV (tt) and 8 mV (ss) from 1.2 to 1.08 V, so f rose 2.5 % and 3.9 %, because the v_hi buffer's amplifier lost its gain at low supply.
+     - the worst point of trimmed_pvt, blocks the stretch row
+     - Buffer loop gain of 60 dB or more at 1.08 V, swing within 0.2 % of the divider's drop from 1.08 to 1.32 V, supply rejection of 40 dB or more to 1 MHz.
+     - pvt's grid (exists). A project row on the swing error and the buffer's supply rejection in the stability bench (not built yet, listed).
+   * - 12
+     - At 1.2 V the trimmed error was -1.3 % at both -20 and 85 C at typical, because the weights were set for a single exponent of 2 and the curvature of the kit's I1(T) stayed.
+     - blocks the stretch row
+     - Weights fitted to the current generator's own I1(T) in slope and curvature at each corner.
+     - pvt (exists). The fit, recorded in the documents (not built yet, listed).
+   * - 13
+     - At ff, 85 C, 1.32 V the diode loop's return ratio read -74 at DC, 3 of 40 mismatch samples had a limit cycle, and settling took 15 to 24 us. Dead-zone boost pairs sat inside the mirror loop, and a 25 pF lv-PMOS gate capacitor on gp leaked 13 nA.
+     - blocks start_cgen, wake_pairs and code_margin at ff
+     - Linear single-stage amplifiers with no boost, compensation on MIM capacitors, 60 degrees or more for every loop at every corner, settling within 10 us.
+     - stability at every corner, with the project's rows pm_mirror_loop_tt_ff and pm_diode_loop_tt_ff (exists). Every mismatch sample settled (exists). bias_start at every corner (exists).
+   * - 14
+     - The i_dis node floated during the break-before-make gap, so I_dis dipped 3.5 % at each event and whole-circuit transients stopped on 'timestep too small' at that node.
+     - no value for the start-up rows, and an error in f that moves with the corner
+     - A dump branch near V_lo takes I_dis during the gap.
+     - bias_start and every whole-circuit deck at every corner with no simulator stop (the dump branch is not built yet, listed).
+   * - 15
+     - The comparator's latency was 13 to 14 ns at the slow corner, against 12 ns in the plan.
+     - erodes trimmed_pvt
+     - Kept as a budget, with its drift in the error table.
+     - The latency printed by the model bench (not built yet, listed).
+   * - 16
+     - CI took 24 minutes with pvt as its critical path, because each warm run began with an 80 us bias transient.
+     - CI over 30 minutes once the layout and the model come
+     - Bias settling within 10 us allows bias transients of 30 us.
+     - .ci/run's time (exists). The mismatch samples run 30 us (exists). The warm starts' bias transient is cut with the corners' issue (not built yet, listed).
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - 17
+     - Each npn13G2 instance has 10 % σ of area whatever its Nx, so one device against eight gives σ(ΔVBE) of 2.8 to 3.7 mV, 10 to 14 % of f, which no larger MOS copy can remove.
+     - blocks code_margin at every corner, and about 0.16 times it as temperature error after trim
+     - 16 unit instances on the 1 side and 128 on the 8 side, about 0.7 mV and 2.5 % of f. The mismatch target becomes 3 %.
+     - A 40-sample run of the bias blocks at typical before the sizes were final, and mismatch at every corner (exists).
+   * - 18
+     - The mirror OTA sensed d3 against d1. With the diode loop open, the plant from gp to d3 − d1 has its sign set by 2·gds1 − gds3, and gds3 exceeds 2·gds1 at 85 C, so the loop's DC sign reversed.
+     - row 5, start-up, limit cycles at ff
+     - The mirror OTA compares d3 with g1, so both loops have a fixed sign. M3's V_DS − V_DSsat of 50 mV or more at ff, 85 C, code 127 is checked by block DC.
+     - stability at every corner, which fails on a return ratio of the wrong sign at DC (exists).
+   * - 19
+     - The kit's I1(T) at a fixed PTAT V_R1 fits a single exponent near 2, so one-parameter weights leave -2.1 to -2.3 % at both ends of the range.
+     - trimmed_pvt at risk, the stretch row out of reach
+     - p1 and p2 from slope and curvature together, about 0.68 and -0.63 at typical, so I_th carries a negative PTAT share.
+     - pvt at every corner (exists). The fit recorded, and the model's 1 C record (not built yet, listed).
+   * - 20
+     - A warm start begins where bias_good is already high, so the sequencer would never see a reset.
+     - no value from warm runs
+     - Every latch of bias_good is cleared by an initial condition, and a run whose sequencer outputs are still unknown 100 ns after release fails.
+     - Every warm run clears the latch (exists). The check of unknown outputs (not built yet, listed).
+   * - 21
+     - Middlebrook's method needs a cut in one wire of each loop, but a drawn cgen holds g1, g3 and gp inside.
+     - row 5 on the extracted netlist
+     - The drawn cgen brings each break point out as a pair of pins, joined by the parent.
+     - stability on the extracted cgen (the layout is not built yet, listed).
+
+Change: the diode amplifier drives g1
+-------------------------------------
+
+ota_diode holds d1 equal to g1 by driving g1, the lower end of R1, instead of g3. R1's upper end then carries only M3's gate and the PTAT cell's source current, so V_R1 is set by I_src alone, and I_src reaches R1 through one PMOS mirror from the PTAT core. The sink at g1 carries about the same current and the amplifier supplies the difference. The change was reviewed by reading, with the specification and the changed plan only, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - C1
+     - A cut at M3's gate no longer opens the diode loop, and reads a loop through both amplifiers with a return ratio of -0.72 at typical. g1 is also the diode amplifier's inverting input, so a cut that moves that pin with the output closes the local path and reads 67 dB as 27 dB.
+     - blocks pm_diode_loop
+     - The stability bench cuts only the amplifier's output pin against g1, with voltage and current injection, and fails on a return ratio that is not positive at DC.
+     - stability at every corner (exists).
+   * - C2
+     - The amplifier's output g1 carries M1's gate (about 2 pF) while d1 carries about 0.1 pF, so both poles fall below the crossover. A capacitor from g1 to ground leaves 12 to 23 degrees. When both loops cross near the same frequency both fall to 19 to 41 degrees at ff, 85 C.
+     - blocks row 5
+     - The diode loop is compensated by MIM from g1 to d1, never at g1 alone, and the two loops' unity-gain frequencies are kept apart.
+     - stability at every corner, with the project's rows at tt and ff (exists). Every mismatch sample settles (exists).
+   * - C3
+     - M3's 250 um2 gate now hangs on g3, and its gate current (1.3 nA at typical, up to 6.2 nA at ff, 85 C at a high code) is taken from I_src. At 0.5 uA that moved f by -0.3 to -0.6 % at 85 C.
+     - erodes trimmed_pvt and the stretch row
+     - I_R1 is raised to 1.0 uA and R1 lowered to 115 kohm, which halves the share. The rest is a line of the error budget at 85 C.
+     - pvt at every corner (exists). A block DC comparison of the current in R1 against I_src at 85 C (not built yet).
+   * - C4
+     - A minimum-length PMOS trim switch leaks 0.6 to 0.9 nA at ff, 85 C against an LSB of 1 to 2 nA, which made the step from code 63 to 64 three LSBs (1.3 % of f), above the 0.8 % of row 3.
+     - blocks trim_step at ff
+     - Trim switches of 1 um length or more, DAC currents steered rather than cut, and a DAC unit sized for monotonic steps.
+     - trimstep at all 128 codes at every corner, ff at 85 C and 1.32 V (exists).
+   * - C5
+     - The core's PMOS drains sit at the 1-side VBE (0.66 to 0.48 V from -20 to 85 C) while the copy into g3 sits near 0.5 to 0.65 V, so channel-length modulation moves f by about ±0.25 % over temperature.
+     - erodes trimmed_pvt
+     - The drain of the copy is made to follow the core's (see the PTAT cell), and the weights are fitted on the PTAT cell and the current generator together.
+     - pvt at every corner (exists).
+   * - C6
+     - The plan still listed an R1 bias source and sink inside cgen and never stated I_R1, so the LSB and the leakage shares could not be budgeted.
+     - erodes code_margin
+     - I_R1 is 1.0 uA and R1 115 kohm. The source and the sink are output copies of the PTAT cell, and their current is booked there.
+     - mismatch (exists). trimstep prints I_src at codes 0, 64 and 127 (exists).
+
+Change: a dump switch into v_hi
+-------------------------------
+
+While neither discharge switch is closed, I_dis is drawn from v_hi through a dump switch in refcap, so its drain node never floats. The switch is a copy of a discharge switch, closed by a NOR of the two discharge drivers' outputs. It replaces the dump branch near V_lo, which needed a source able to supply I_dis at V_lo and the switch timing that cgen does not have. The change was reviewed by reading before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - D1
+     - Where the dump switch is weaker than a discharge switch, or v_hi small, the drain node waits tens of mV below where a running ramp holds it, and the next capacitor gives up 4 to 8 fC at the make, +0.4 to +1.3 % of f with a spread of about 0.45 % after trim (with 0.3 pF on v_hi).
+     - erodes trimmed_pvt
+     - The dump switch is a copy of a discharge switch, so the node waits where a ramp from V_hi holds it, and v_hi carries a 19 pF reservoir, so the dump's 24 to 30 fC per gap moves it by about 1.5 mV, which the buffer restores before the next release.
+     - pvt at every corner (exists). An edge bench of refcap, thresholds and the I_dis output stage that measures each ramp's start against v_hi (not built yet).
+   * - D2
+     - An overlap of the dump with a discharge switch joins the capacitor being discharged and the one just released through v_hi. With 0.3 pF on v_hi and 0.5 ns of overlap that cost 0.3 % at each edge, and at 1 ns the released capacitor could be lifted back through the comparator's threshold.
+     - erodes trimmed_pvt
+     - The dump closes one gate after both discharge drivers' outputs are low, so it never overlaps the switch that breaks. At the make it overlaps the new switch by about one gate delay, joining a capacitor at V_hi to the 19 pF reservoir, which leaves an estimated 0.05 % or less.
+     - pvt at every corner (exists). The edge bench above (not built yet).
