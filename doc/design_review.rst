@@ -249,5 +249,5 @@ While neither discharge switch is closed, I_dis is drawn from v_hi through a dum
    * - D2
      - An overlap of the dump with a discharge switch joins the capacitor being discharged and the one just released through v_hi. With 0.3 pF on v_hi and 0.5 ns of overlap that cost 0.3 % at each edge, and at 1 ns the released capacitor could be lifted back through the comparator's threshold.
      - erodes trimmed_pvt
-     - The dump closes one gate after both discharge drivers' outputs are low, so it never overlaps the switch that breaks. At the make it overlaps the new switch by about one gate delay, joining a capacitor at V_hi to the 19 pF reservoir, which leaves an estimated 0.05 % or less.
+     - The dump closes one gate after both discharge drivers' outputs are low, so it never overlaps the switch that breaks. At the make it overlaps the new switch by about three gate delays, joining a capacitor at V_hi to the 19 pF reservoir, which has dipped by about 1 mV by then, so the estimated loss is below 0.01 %.
      - pvt at every corner (exists). The edge bench above (not built yet).
