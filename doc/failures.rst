@@ -81,3 +81,8 @@ Mismatch samples
 ----------------
 
 Ten of 40 mismatch samples at typical failed to find an operating point, with a singular matrix at a PTAT resistor node and failed gmin and source stepping. The mismatch bench now starts the blocks from an enable step in a transient and checks that I_dis has settled to within 0.1 % over the last 10 us.
+
+Discharge node between phases
+-----------------------------
+
+The enable step of bias_start at typical stopped at 38 us with "timestep too small" at xdut.i_dis (`signoff sim` of bias_start at tt_27C_1v20 on commit 09bef2f). Between the break on phi and the make on phi_d neither discharge switch is closed, so the drain of the I_dis mirror's output device was left with nothing but junctions, and its current pulled the node towards vss. A dump switch in refcap now draws I_dis from v_hi while neither discharge switch is closed. The same run then went through at typical, and the current in the I_dis mirror's diode over the last 10 us stayed within -0.15 % and +0.7 % of its median, against a dip of 3.5 % before.
