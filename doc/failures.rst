@@ -86,3 +86,16 @@ Discharge node between phases
 -----------------------------
 
 The enable step of bias_start at typical stopped at 38 us with "timestep too small" at xdut.i_dis (`signoff sim` of bias_start at tt_27C_1v20 on commit 09bef2f). Between the break on phi and the make on phi_d neither discharge switch is closed, so the drain of the I_dis mirror's output device was left with nothing but junctions, and its current pulled the node towards vss. A dump switch in refcap now draws I_dis from v_hi while neither discharge switch is closed. The same run then went through at typical, and the current in the I_dis mirror's diode over the last 10 us stayed within -0.15 % and +0.7 % of its median, against a dip of 3.5 % before.
+
+PTAT cell, matched rebuild
+--------------------------
+
+These were met while the cell was rebuilt from 16 against 128 unit npn13G2 with degenerated copies, in block decks outside the benches at the three corners.
+
+- NMOS copies of another width or length than their diode did not track: a 5.6 um wide copy of a 2.8 um diode gave +15 %, and sink copies at half the length lost 24 % at ss, -20 C. Every NMOS copy now has its diode's exact geometry.
+- Long lv NMOS devices have a poor output resistance in this kit. At 72 um of length the current rises about 1.1 % per 100 mV of drain voltage, which left +2.3 % on the I_P copy into the VBE/R branch. The value of R_Z absorbs it, because there is no headroom for a cascode at 1.08 V.
+- Leakage at ff, 85 C gave up to 2.7 mV of amplifier offset: the kick sink leaked 5.8 nA, the power-down switch on gp 1.4 nA and a minimum-length start-up switch about 1 nA. Two devices in series and lengths of 0.5 to 1 um brought the offset to 0.03 mV there.
+- Degenerated amplifier loads of 72 to 98 um2 put a mirror pole near 140 kHz, and the PTAT loop had 55 degrees. The loads are now units of the same kind as the core sources.
+- A capacitor on va that matched the time constants of va and vb doubled the loop bandwidth, but the core stalled at start-up: vb charged faster, the amplifier turned gp off and va was stranded, at tt and at ss, -20 C. It was removed.
+- Trim DAC bits built as series stacks settled over more than 100 us through their inner nodes at about 1 nA, and every mismatch sample failed on a discharge current still moving. Single long devices replaced them, with their lengths corrected, because a very long device carries less than 1/L of a unit.
+- Kick switches of NMOS on gp and gz did not conduct with their sources above about 0.9 V. They are PMOS.
