@@ -12,9 +12,9 @@ xbd i_b i_b vss vss sg13_lv_nmos w=2u l=4u      ; 1 uA from the ptat cell, vgs n
 xbdpd i_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * loops
-xotad vdd vss i_b d1 i_r1_snk i_r1_src en ota_diode
+xotad vdd vss i_b d1 i_r1_snk i_r1_snk en ota_diode
 xotam vdd vss i_b d3 d1 gp en ota_mirror
-xccd i_r1_src d1 cap_cmim w=42u l=42u           ; 2.6 pf miller from the ota output to d1, diode loop near 100 khz
+xccd i_r1_snk d1 cap_cmim w=42u l=42u           ; 2.6 pf miller from the ota output to d1, diode loop near 100 khz
 xcgp vdd gp vdd vdd sg13_lv_pmos w=46u l=46u     ; about 25 pf on gp, the mirror loop crosses below the diode loop with 60 deg at tt
 
 * discharge current mirror
