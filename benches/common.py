@@ -106,9 +106,15 @@ def cell_text(name):
 def break_net(text, name, net, instances, suffix="_load"):
     """Copy of subcircuit name with net cut at the given instances' pins.
 
-    The named instances move to net+suffix. Both halves become ports at the end of the port
-    list, unless net is a port already, so that a bench can put a probe between them.
+    An instance is named alone, when every pin of it on net moves, or as (name, position), when
+    only the pin at that position (1 for the first node) moves. The moved pins go to net+suffix.
+    Both halves become ports at the end of the port list, unless net is a port already, so that
+    a bench can put a probe between them.
     """
+    pins = {}
+    for entry in instances:
+        instance, position = (entry, None) if isinstance(entry, str) else entry
+        pins.setdefault(instance.lower(), set()).add(position)
     body = subckt(text, name)
     lines = body.splitlines()
     ports = lines[0].split()[2:]
@@ -119,15 +125,16 @@ def break_net(text, name, net, instances, suffix="_load"):
     for line in lines[1:]:
         code, _, comment = line.partition(";")
         tokens = code.split()
-        if tokens and tokens[0].lower() in instances:
+        wanted = pins.get(tokens[0].lower()) if tokens else None
+        if wanted:
             last = max(i for i, token in enumerate(tokens) if "=" not in token)
             for i in range(1, last):
-                if tokens[i] == net:
+                if tokens[i] == net and (None in wanted or i in wanted):
                     tokens[i] = net + suffix
                     found.add(tokens[0].lower())
             line = " ".join(tokens) + (" ;" + comment if comment else "")
         out.append(line)
-    missing = set(instances) - found
+    missing = set(pins) - found
     if missing:
         raise BenchError(f"net {net} not found on {', '.join(sorted(missing))} in {name}")
     return "\n".join(out) + "\n"

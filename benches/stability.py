@@ -1,22 +1,21 @@
 """Loop gain of the bias loops by Middlebrook's double injection, one ngspice run per loop."""
 
-import sys
-
 import numpy as np
 
 from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, nodeset, run, trim_sources
 
-# figure, parent cell, net, instances moved to the probe's far side, which side they are
+# figure, parent cell, net, instances (or an instance and a pin position) moved to the probe's
+# far side, which side they are
 LOOPS = {
     "mirror": ("mirror", "cgen", "gp", ["xotam"], "driver"),
-    "diode": ("diode", "cgen", "i_r1_src", ["xotad"], "driver"),
+    "diode": ("diode", "cgen", "i_r1_snk", [("xotad", 6)], "driver"),
     "ptat": ("ptat", "ptat", "gp", ["xi2a", "xl2", "xkick", "xpdgp"], "driver"),
     "vbe": ("ptat", "ptat", "gz", ["xi4a", "xl4", "xpdgz", "xcz"], "driver"),
     "vhi": ("vhi", "thresholds", "v_hi", ["xin1"], "load"),
 }
 
 # nets outside the parent that a port of it reaches
-OUTSIDE = {("cgen", "i_r1_src"): "g3", ("thresholds", "v_hi"): "v_hi"}
+OUTSIDE = {("cgen", "i_r1_snk"): "g1", ("thresholds", "v_hi"): "v_hi"}
 
 # the operating point is guided by the end of a start-up transient of the same circuit,
 # because the DC solver alone found an equilibrium with the diode loop reversed at ff, 85 C
@@ -62,13 +61,15 @@ wrdata {loop}.txt t
 
 
 def margin(path):
+    """Phase margin, unity-gain frequency and the return ratio at the lowest frequency."""
     data = np.loadtxt(path)
     frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise BenchError(f"{path}: loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz, no loop")
     if gain[0].real <= 0:
-        raise BenchError(f"{path}: loop gain is not negative feedback at {frequency[0]:g} Hz")
+        raise BenchError(f"{path}: return ratio {gain[0].real:.3g} at {frequency[0]:g} Hz, "
+                         "not negative feedback")
     below = np.nonzero(magnitude < 1)[0]
     if not len(below):
         raise BenchError(f"{path}: no unity-gain crossing below 1 GHz")
@@ -80,13 +81,13 @@ def margin(path):
     step = np.angle(gain[k] / gain[k - 1])
     angle = np.angle(gain[k - 1]) + share * step
     lag = np.degrees(-angle) % 360
-    return 180 - lag, crossing
+    return 180 - lag, crossing, gain[0].real
 
 
 def main():
     corner = Corner()
     corner.conditions(code=64, state="reset, both recharge switches closed, dis_a on")
-    figures = {}
+    figures, failed = {}, []
     cases = [(loop, "vdd") for loop in LOOPS] + [("vhi", "0")]
     for loop, rch in cases:
         figure, parent, net, moved, side = LOOPS[loop]
@@ -105,21 +106,19 @@ def main():
                            nodeset=nodeset(corner.folder / f"{tag}_settle.raw"))
         run(deck, corner.folder, tag)
 
-        # A return ratio that a Bode reading cannot judge leaves its figure unprinted, so that
-        # any row judged at this corner reports it as not measured; the other loops go on.
         try:
-            pm, crossing = margin(corner.folder / f"{tag}.txt")
+            pm, crossing, low = margin(corner.folder / f"{tag}.txt")
         except BenchError as error:
+            failed.append(str(error))
             print(f"# {tag}: not judged: {error}")
-            print(f"{tag}: not judged: {error}", file=sys.stderr)
             continue
-        print(f"# {tag}: unity gain at {crossing / 1e3:.1f} kHz")
+        print(f"# {tag}: return ratio {low:.4g} at 10 Hz, unity gain at {crossing / 1e3:.1f} kHz")
         figures.setdefault(figure, []).append(pm)
-    if not figures:
-        raise BenchError("no loop could be judged")
     for loop, values in figures.items():
         for value in values:
             print(f"pm_{loop}_deg = {value:.2f}")
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(cases)} loops not judged: {failed[0]}")
 
 
 if __name__ == "__main__":

@@ -5,36 +5,62 @@ xen1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xen1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * core: g1 is the sink node, g3 the source node of r1
-xcore vdd vss i_r1_snk i_r1_src d1 d3 gp i5 cgen_core
+xcore vdd vss i_r1_snk i_r1_src sense d1 d3 gp i5 cgen_core
 
 * ota bias diode
 xbd i_b i_b vss vss sg13_lv_nmos w=2u l=4u      ; 1 uA from the ptat cell, vgs near 0.35 v
 xbdpd i_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * loops
-xotad vdd vss i_b d1 i_r1_snk i_r1_snk en ota_diode
-xotam vdd vss i_b d3 d1 gp en ota_mirror
-xccd i_r1_snk d1 cap_cmim w=42u l=42u           ; 2.6 pf miller from the ota output to d1, diode loop near 100 khz
-xcgp vdd gp vdd vdd sg13_lv_pmos w=46u l=46u     ; about 25 pf on gp, the mirror loop crosses below the diode loop with 60 deg at tt
+xotad vdd vss i_b d1 sense i_r1_snk en ota_diode
+xotam vdd vss i_b d3 sense gp en ota_mirror
+xcs sense i_r1_snk cap_cmim w=26u l=26u         ; 1 pf holds the sense tap on g1 above the r1 corner
+xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well below the follower's bandwidth
+xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
+xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
 
-* discharge current mirror
-xdd i5 i5 vss vss sg13_lv_nmos w=10u l=20u      ; 200 um2 each for 0.3 % matching
-xdo i_dis i5 vss vss sg13_lv_nmos w=10u l=20u
+* power-down: d1 held at the supply, so that the diode amplifier lifts g1 at once on enable
+xd1pd d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* start-up clamps: d3 stays within a threshold of the sense tap while the currents are far apart.
+* Both are diodes between the two nets, so they carry no current once the mirror loop has settled.
+xclu sense sense d3 vss sg13_lv_nmos w=2u l=1u
+xcld d3 d3 sense vss sg13_lv_nmos w=2u l=1u
+xc1u sense sense d1 vss sg13_lv_nmos w=2u l=1u
+xc1d d1 d1 sense vss sg13_lv_nmos w=2u l=1u
+
+* discharge current mirror, in m1's density so that m5 sees about m2's drain voltage
+xdd i5 i5 dd1 vss sg13_lv_nmos w=5u l=10u       ; 200 um2 a stack at gm/id 6, sigma(di/i) 0.2 %
+xdd2 dd1 i5 dd2 vss sg13_lv_nmos w=5u l=10u
+xdd3 dd2 i5 dd3 vss sg13_lv_nmos w=5u l=10u
+xdd4 dd3 i5 vss vss sg13_lv_nmos w=5u l=10u
+xdo i_dis i5 do1 vss sg13_lv_nmos w=5u l=10u
+xdo2 do1 i5 do2 vss sg13_lv_nmos w=5u l=10u
+xdo3 do2 i5 do3 vss sg13_lv_nmos w=5u l=10u
+xdo4 do3 i5 vss vss sg13_lv_nmos w=5u l=10u
 xddpd i5 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* start-up: pulls gp down while a copy of i_dis is below about 0.7 of its nominal ratio to i_z
-xsc sc gp vdd vdd sg13_lv_pmos w=2.5u l=20u      ; a quarter of i_dis
-xsr sc i_z vss vss sg13_lv_nmos w=0.5u l=4u      ; a quarter of i_z in xzd's length, so the ratio holds over corners
+* start-up: pulls gp down while a quarter of i_dis is below an eighth of i_z
+xsc sc gp vdd vdd sg13_lv_pmos w=4.25u l=12u     ; a quarter of i_dis
+xsr sc i_z vss vss sg13_lv_nmos w=0.5u l=4u      ; one i_z diode unit, an eighth of i_z
 xkn1 kick sc vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkn2 kick enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkp1 kp1 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xkp2 kick sc kp1 vdd sg13_lv_pmos w=0.6u l=0.13u
-xsw gp kick vss vss sg13_lv_nmos w=0.3u l=4u      ; about 2 ua kick
+xsw gp kick vss vss sg13_lv_nmos w=0.3u l=4u      ; about 10 uA kick at full gate drive
 
 * bias_good: copy of i_dis against half of i_z
-xbgp bgc gp vdd vdd sg13_lv_pmos w=10u l=40u     ; 0.9 uA, half of i_dis
-xzd i_z i_z vss vss sg13_lv_nmos w=2u l=4u
-xzo bgc i_z vss vss sg13_lv_nmos w=1u l=4u       ; 0.5 uA, half of i_z
+xbgp bgc gp vdd vdd sg13_lv_pmos w=4.25u l=12u   ; 0.45 uA, a quarter of i_dis
+xzda i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u    ; eight units, so that a unit copies an eighth at every corner
+xzdb i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzdc i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzdd i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzde i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzdf i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzdg i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzdh i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzoa bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u    ; two diode units, a quarter of i_z
+xzob bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzpd i_z enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbgi1n cur_okb bgc vss vss sg13_lv_nmos w=0.3u l=1u
 xbgi1p cur_okb bgc vdd vdd sg13_lv_pmos w=0.3u l=1u
@@ -79,8 +105,16 @@ xg2p bias_good bgn vdd vdd sg13_lv_pmos w=1u l=0.13u
 cw_enb enb vss 2f
 cw_d1 d1 vss 2f
 cw_d3 d3 vss 2f
+cw_sense sense vss 2f
+cw_cmz cmz vss 2f
 cw_gp gp vss 2f
 cw_i5 i5 vss 2f
+cw_dd1 dd1 vss 2f
+cw_dd2 dd2 vss 2f
+cw_dd3 dd3 vss 2f
+cw_do1 do1 vss 2f
+cw_do2 do2 vss 2f
+cw_do3 do3 vss 2f
 cw_sc sc vss 2f
 cw_kick kick vss 2f
 cw_kp1 kp1 vss 2f
