@@ -8,14 +8,14 @@ xen1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcore vdd vss i_r1_snk i_r1_src sense d1 d3 gp i5 cgen_core
 
 * ota bias diode
-xbd i_b i_b vss vss sg13_lv_nmos w=2u l=4u      ; 1 uA from the ptat cell, vgs near 0.35 v
+xbd i_b i_b vss vss sg13_lv_nmos w=8u l=4u      ; 1 uA from the ptat cell, weak inversion so that the tails need little headroom
 xbdpd i_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * loops
 xotad vdd vss i_b d1 sense i_r1_snk en ota_diode
 xotam vdd vss i_b d3 sense gp en ota_mirror
 xcs sense i_r1_snk cap_cmim w=26u l=26u         ; 1 pf holds the sense tap on g1 above the r1 corner
-xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well below the follower's bandwidth
+xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well below the follower bandwidth
 xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
 xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
 
@@ -68,7 +68,7 @@ xbgi2n cur_ok cur_okb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbgi2p cur_ok cur_okb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * bias_good: v_hi above v_lo, with 25 mv of built-in offset
-xvt vtail i_b vss vss sg13_lv_nmos w=0.5u l=4u   ; 0.25 uA
+xvt vtail i_b vss vss sg13_lv_nmos w=2u l=4u     ; 0.25 uA
 xvh vx v_hi vtail vss sg13_lv_nmos w=1u l=1u     ; half width: v_hi must lead by n*ut*ln 2
 xvl vo v_lo vtail vss sg13_lv_nmos w=2u l=1u
 xvld1 vx vx vdd vdd sg13_lv_pmos w=1u l=2u

@@ -5,7 +5,7 @@ xeni1 enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
 xeni2 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * input pair
-xtail tail ib vss vss sg13_lv_nmos w=4u l=4u     ; 2 uA from the 1 uA diode
+xtail tail ib vss vss sg13_lv_nmos w=16u l=4u    ; 2 uA
 xin1 x inp tail vss sg13_lv_nmos w=10u l=2u      ; weak inversion, gm near 28 uS a side
 xin2 out inn tail vss sg13_lv_nmos w=10u l=2u
 
