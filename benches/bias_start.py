@@ -32,10 +32,10 @@ xload clkb clk vdd 0 sg13g2_inv_1
 
 .tran 5n {stop}u
 .control
-save v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]
+save v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
 run
 echo "conditions: temp $temp C, code 64, {case}"
-write {name}.raw v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids]
+write {name}.raw v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
 .endc
 .end
 """
@@ -82,12 +82,12 @@ def main():
                 raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
             start = time[above[0]]
         discharge = plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"]
-        ptat = plot["i(@n.xdut.xptat.xosnkc.nsg13_lv_nmos[ids])"]
+        ptat = plot["i(@n.xdut.xptat.xosrc.nsg13_lv_pmos[ids])"]
         ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
         if not len(ready):
             raise BenchError(f"{name}: ready never rose in {STOP_US} us")
         print(f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
-              f"I_R1 sink {abs(ptat[-1]) * 1e6:.4f} uA at the end")
+              f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end")
         print(f"cgen_us = {settling(time, discharge, start) * 1e6:.3f}")
         print(f"ptat_us = {settling(time, ptat, start) * 1e6:.3f}")
         print(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")

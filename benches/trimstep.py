@@ -29,9 +29,9 @@ vcode code 0 0
 {pins}
 .dc vcode 0 127 1
 .control
-save i(vg1)
+save i(vg3)
 run
-wrdata codes.txt i(vg1)
+wrdata codes.txt i(vg3)
 .endc
 .end
 """

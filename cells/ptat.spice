@@ -1,185 +1,344 @@
 .subckt ptat vdd vss en t0 t1 t2 t3 t4 t5 t6 i_r1_src i_r1_snk i_th i_z ib_cgen ib_thr ib_cmp
 
-* enable inverters
+* enable
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenpn enp enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xenpp enp enb vdd vdd sg13_lv_pmos w=0.5u l=1u                   ; long, so its off leakage in power-down stays small
+xenpp enp enb vdd vdd sg13_lv_pmos w=0.5u l=1u  ; long, so its off leakage in power-down stays small
 
-* delta-vbe core, 1:8
-xq1 va va vss vss npn13G2                                      ; one emitter, runs at i_p
-xq2a vb vb ve vss npn13G2                                      ; eight single emitters for the 1:8 ratio, drawn around xq1
-xq2b vb vb ve vss npn13G2
-xq2c vb vb ve vss npn13G2
-xq2d vb vb ve vss npn13G2
-xq2e vb vb ve vss npn13G2
-xq2f vb vb ve vss npn13G2
-xq2g vb vb ve vss npn13G2
-xq2h vb vb ve vss npn13G2
-xrp1 ve rp1 vss rppd w=0.5u l=110u                             ; r_p in r1's geometry, 224 kohm sets i_p 0.245 ua from 55 mv
+* delta-vbe core
+* selft=0 on every npn: self-heating at these currents is microkelvins, and the thermal nodes stopped transients
+xq1_0 va va vss vss npn13G2 selft=0  ; 16 unit instances: the kit gives each 10 % sigma of area, so 16 against 128 gives 0.7 mv of delta-vbe
+xq1_1 va va vss vss npn13G2 selft=0
+xq1_2 va va vss vss npn13G2 selft=0
+xq1_3 va va vss vss npn13G2 selft=0
+xq1_4 va va vss vss npn13G2 selft=0
+xq1_5 va va vss vss npn13G2 selft=0
+xq1_6 va va vss vss npn13G2 selft=0
+xq1_7 va va vss vss npn13G2 selft=0
+xq1_8 va va vss vss npn13G2 selft=0
+xq1_9 va va vss vss npn13G2 selft=0
+xq1_10 va va vss vss npn13G2 selft=0
+xq1_11 va va vss vss npn13G2 selft=0
+xq1_12 va va vss vss npn13G2 selft=0
+xq1_13 va va vss vss npn13G2 selft=0
+xq1_14 va va vss vss npn13G2 selft=0
+xq1_15 va va vss vss npn13G2 selft=0
+xq2_0 vb vb ve vss npn13G2 selft=0  ; 128 unit instances for the 1:8 density ratio
+xq2_1 vb vb ve vss npn13G2 selft=0
+xq2_2 vb vb ve vss npn13G2 selft=0
+xq2_3 vb vb ve vss npn13G2 selft=0
+xq2_4 vb vb ve vss npn13G2 selft=0
+xq2_5 vb vb ve vss npn13G2 selft=0
+xq2_6 vb vb ve vss npn13G2 selft=0
+xq2_7 vb vb ve vss npn13G2 selft=0
+xq2_8 vb vb ve vss npn13G2 selft=0
+xq2_9 vb vb ve vss npn13G2 selft=0
+xq2_10 vb vb ve vss npn13G2 selft=0
+xq2_11 vb vb ve vss npn13G2 selft=0
+xq2_12 vb vb ve vss npn13G2 selft=0
+xq2_13 vb vb ve vss npn13G2 selft=0
+xq2_14 vb vb ve vss npn13G2 selft=0
+xq2_15 vb vb ve vss npn13G2 selft=0
+xq2_16 vb vb ve vss npn13G2 selft=0
+xq2_17 vb vb ve vss npn13G2 selft=0
+xq2_18 vb vb ve vss npn13G2 selft=0
+xq2_19 vb vb ve vss npn13G2 selft=0
+xq2_20 vb vb ve vss npn13G2 selft=0
+xq2_21 vb vb ve vss npn13G2 selft=0
+xq2_22 vb vb ve vss npn13G2 selft=0
+xq2_23 vb vb ve vss npn13G2 selft=0
+xq2_24 vb vb ve vss npn13G2 selft=0
+xq2_25 vb vb ve vss npn13G2 selft=0
+xq2_26 vb vb ve vss npn13G2 selft=0
+xq2_27 vb vb ve vss npn13G2 selft=0
+xq2_28 vb vb ve vss npn13G2 selft=0
+xq2_29 vb vb ve vss npn13G2 selft=0
+xq2_30 vb vb ve vss npn13G2 selft=0
+xq2_31 vb vb ve vss npn13G2 selft=0
+xq2_32 vb vb ve vss npn13G2 selft=0
+xq2_33 vb vb ve vss npn13G2 selft=0
+xq2_34 vb vb ve vss npn13G2 selft=0
+xq2_35 vb vb ve vss npn13G2 selft=0
+xq2_36 vb vb ve vss npn13G2 selft=0
+xq2_37 vb vb ve vss npn13G2 selft=0
+xq2_38 vb vb ve vss npn13G2 selft=0
+xq2_39 vb vb ve vss npn13G2 selft=0
+xq2_40 vb vb ve vss npn13G2 selft=0
+xq2_41 vb vb ve vss npn13G2 selft=0
+xq2_42 vb vb ve vss npn13G2 selft=0
+xq2_43 vb vb ve vss npn13G2 selft=0
+xq2_44 vb vb ve vss npn13G2 selft=0
+xq2_45 vb vb ve vss npn13G2 selft=0
+xq2_46 vb vb ve vss npn13G2 selft=0
+xq2_47 vb vb ve vss npn13G2 selft=0
+xq2_48 vb vb ve vss npn13G2 selft=0
+xq2_49 vb vb ve vss npn13G2 selft=0
+xq2_50 vb vb ve vss npn13G2 selft=0
+xq2_51 vb vb ve vss npn13G2 selft=0
+xq2_52 vb vb ve vss npn13G2 selft=0
+xq2_53 vb vb ve vss npn13G2 selft=0
+xq2_54 vb vb ve vss npn13G2 selft=0
+xq2_55 vb vb ve vss npn13G2 selft=0
+xq2_56 vb vb ve vss npn13G2 selft=0
+xq2_57 vb vb ve vss npn13G2 selft=0
+xq2_58 vb vb ve vss npn13G2 selft=0
+xq2_59 vb vb ve vss npn13G2 selft=0
+xq2_60 vb vb ve vss npn13G2 selft=0
+xq2_61 vb vb ve vss npn13G2 selft=0
+xq2_62 vb vb ve vss npn13G2 selft=0
+xq2_63 vb vb ve vss npn13G2 selft=0
+xq2_64 vb vb ve vss npn13G2 selft=0
+xq2_65 vb vb ve vss npn13G2 selft=0
+xq2_66 vb vb ve vss npn13G2 selft=0
+xq2_67 vb vb ve vss npn13G2 selft=0
+xq2_68 vb vb ve vss npn13G2 selft=0
+xq2_69 vb vb ve vss npn13G2 selft=0
+xq2_70 vb vb ve vss npn13G2 selft=0
+xq2_71 vb vb ve vss npn13G2 selft=0
+xq2_72 vb vb ve vss npn13G2 selft=0
+xq2_73 vb vb ve vss npn13G2 selft=0
+xq2_74 vb vb ve vss npn13G2 selft=0
+xq2_75 vb vb ve vss npn13G2 selft=0
+xq2_76 vb vb ve vss npn13G2 selft=0
+xq2_77 vb vb ve vss npn13G2 selft=0
+xq2_78 vb vb ve vss npn13G2 selft=0
+xq2_79 vb vb ve vss npn13G2 selft=0
+xq2_80 vb vb ve vss npn13G2 selft=0
+xq2_81 vb vb ve vss npn13G2 selft=0
+xq2_82 vb vb ve vss npn13G2 selft=0
+xq2_83 vb vb ve vss npn13G2 selft=0
+xq2_84 vb vb ve vss npn13G2 selft=0
+xq2_85 vb vb ve vss npn13G2 selft=0
+xq2_86 vb vb ve vss npn13G2 selft=0
+xq2_87 vb vb ve vss npn13G2 selft=0
+xq2_88 vb vb ve vss npn13G2 selft=0
+xq2_89 vb vb ve vss npn13G2 selft=0
+xq2_90 vb vb ve vss npn13G2 selft=0
+xq2_91 vb vb ve vss npn13G2 selft=0
+xq2_92 vb vb ve vss npn13G2 selft=0
+xq2_93 vb vb ve vss npn13G2 selft=0
+xq2_94 vb vb ve vss npn13G2 selft=0
+xq2_95 vb vb ve vss npn13G2 selft=0
+xq2_96 vb vb ve vss npn13G2 selft=0
+xq2_97 vb vb ve vss npn13G2 selft=0
+xq2_98 vb vb ve vss npn13G2 selft=0
+xq2_99 vb vb ve vss npn13G2 selft=0
+xq2_100 vb vb ve vss npn13G2 selft=0
+xq2_101 vb vb ve vss npn13G2 selft=0
+xq2_102 vb vb ve vss npn13G2 selft=0
+xq2_103 vb vb ve vss npn13G2 selft=0
+xq2_104 vb vb ve vss npn13G2 selft=0
+xq2_105 vb vb ve vss npn13G2 selft=0
+xq2_106 vb vb ve vss npn13G2 selft=0
+xq2_107 vb vb ve vss npn13G2 selft=0
+xq2_108 vb vb ve vss npn13G2 selft=0
+xq2_109 vb vb ve vss npn13G2 selft=0
+xq2_110 vb vb ve vss npn13G2 selft=0
+xq2_111 vb vb ve vss npn13G2 selft=0
+xq2_112 vb vb ve vss npn13G2 selft=0
+xq2_113 vb vb ve vss npn13G2 selft=0
+xq2_114 vb vb ve vss npn13G2 selft=0
+xq2_115 vb vb ve vss npn13G2 selft=0
+xq2_116 vb vb ve vss npn13G2 selft=0
+xq2_117 vb vb ve vss npn13G2 selft=0
+xq2_118 vb vb ve vss npn13G2 selft=0
+xq2_119 vb vb ve vss npn13G2 selft=0
+xq2_120 vb vb ve vss npn13G2 selft=0
+xq2_121 vb vb ve vss npn13G2 selft=0
+xq2_122 vb vb ve vss npn13G2 selft=0
+xq2_123 vb vb ve vss npn13G2 selft=0
+xq2_124 vb vb ve vss npn13G2 selft=0
+xq2_125 vb vb ve vss npn13G2 selft=0
+xq2_126 vb vb ve vss npn13G2 selft=0
+xq2_127 vb vb ve vss npn13G2 selft=0
+xrp1 ve rp1 vss rppd w=0.5u l=110u  ; r_p, four segments in r1's geometry, 224 kohm sets i_p near 0.22 ua
 xrp2 rp1 rp2 vss rppd w=0.5u l=110u
 xrp3 rp2 rp3 vss rppd w=0.5u l=110u
 xrp4 rp3 vss vss rppd w=0.5u l=110u
-xpa va gp vdd vdd sg13_lv_pmos w=2u l=8u                       ; 16 um2, moderate inversion, vsg 0.49 v leaves 0.25 v over vdsat at 1.08 v, -20 c
-xpb vb gp vdd vdd sg13_lv_pmos w=2u l=8u
 
-* ptat nmos reference
-xpn pnc gp vdd vdd sg13_lv_pmos w=2u l=8u                      ; third copy of i_p feeds the nmos side
-xndc pnc pnc pn vss sg13_lv_nmos w=2u l=2u                     ; stacked diode biases the cascodes at the diode's own vds
-xnd pn pn vss vss sg13_lv_nmos w=2u l=8u                       ; l 8u, vgs 0.25 v
+* ptat sources, degenerated units on gp
+xrpa vdd spa vss rppd w=0.5u l=1600u  ; degeneration 822 kohm, 180 mv at i_p: mos mismatch divided by 4.5
+xpa va gp spa vdd sg13_lv_pmos w=10u l=4u  ; 40 um2 at gm/id 24, 0.18 % per unit with its resistor
+xrpb vdd spb vss rppd w=0.5u l=1600u  ; matched to xrpa
+xpb vb gp spb vdd sg13_lv_pmos w=10u l=4u  ; matched to xpa
+
+* ptat nmos diode
+xrpn vdd spn vss rppd w=0.5u l=1600u  ; unit copy of i_p for the nmos side
+xpn pnf gp spn vdd sg13_lv_pmos w=10u l=4u
+xnd pnf pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; 200 um2 at gm/id 10, 0.28 % for the ptat part of i_z
 
 * ptat ota
-xtail1 tail1 pn vss vss sg13_lv_nmos w=2u l=10u                ; 0.21 ua, ptat so the pair's gm tracks i_p
-xi1a x1 vb i1a vss sg13_lv_nmos w=2u l=10u                     ; 80 um2 a side, 160 in all for 0.6 mv sigma of offset
-xi1b i1a vb i1b vss sg13_lv_nmos w=2u l=10u                    ; w/l 1/20 lifts vgs to 0.35 v so the pair stays saturated at 1.08 v
-xi1c i1b vb i1c vss sg13_lv_nmos w=2u l=10u
-xi1d i1c vb tail1 vss sg13_lv_nmos w=2u l=10u
-xi2a gp va i2a vss sg13_lv_nmos w=2u l=10u
-xi2b i2a va i2b vss sg13_lv_nmos w=2u l=10u
-xi2c i2b va i2c vss sg13_lv_nmos w=2u l=10u
-xi2d i2c va tail1 vss sg13_lv_nmos w=2u l=10u
-xl1 x1 x1 vdd vdd sg13_lv_pmos w=1u l=11u                      ; vsg matched to xpa's, so the ota adds no systematic offset
-xl2 gp x1 vdd vdd sg13_lv_pmos w=1u l=11u
-xcgp vdd gp vdd vdd sg13_lv_pmos w=10u l=10u                   ; 0.8 pf on gp, 71 deg at 90 khz
+xtail1 tail1 pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; two copies of i_p: the loads carry i_p, so gp rests where x1 does
+xtail1b tail1 pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; second half of the tail
+xi1a x1 vb tail1 vss sg13_lv_nmos w=6.6u l=76u  ; 500 um2 a side, 0.25 mv sigma of offset; w/l 1/12 keeps vds above vdsat at ss, -20 c, 1.08 v
+xi2a gp va tail1 vss sg13_lv_nmos w=6.6u l=76u  ; matched to xi1a
+xrl1 vdd sl1 vss rppd w=0.5u l=1600u  ; loads are ptat units, so they add 0.13 mv of offset and no systematic offset
+xl1 x1 x1 sl1 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as diode load
+xrl2 vdd sl2 vss rppd w=0.5u l=1600u
+xl2 gp x1 sl2 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as output load
+xcgp gp vdd cap_cmim w=30u l=30u  ; 1.35 pf dominant pole, 65 deg at 32 khz at tt
 
 * vbe/r branch
-xmz vz gz vdd vdd sg13_lv_pmos w=6u l=8u ng=6                  ; six fingers carry i_z 0.6 ua
-xzsc vz pnc zs vss sg13_lv_nmos w=2u l=2u                      ; cascode: the lv nmos gains 10 % per 0.3 v of vds at l 8u
-xzs zs pn vss vss sg13_lv_nmos w=2u l=8u                       ; copy of i_p, the ptat part of i_z
-xrz1 vz rz1 vss rppd w=0.5u l=213u                             ; 16 x 111 kohm, 1.78 mohm makes vbe/r_z + i_p flat in i*r
-xrz2 rz1 rz2 vss rppd w=0.5u l=213u
-xrz3 rz2 rz3 vss rppd w=0.5u l=213u
-xrz4 rz3 rz4 vss rppd w=0.5u l=213u
-xrz5 rz4 rz5 vss rppd w=0.5u l=213u
-xrz6 rz5 rz6 vss rppd w=0.5u l=213u
-xrz7 rz6 rz7 vss rppd w=0.5u l=213u
-xrz8 rz7 rz8 vss rppd w=0.5u l=213u
-xrz9 rz8 rz9 vss rppd w=0.5u l=213u
-xrz10 rz9 rz10 vss rppd w=0.5u l=213u
-xrz11 rz10 rz11 vss rppd w=0.5u l=213u
-xrz12 rz11 rz12 vss rppd w=0.5u l=213u
-xrz13 rz12 rz13 vss rppd w=0.5u l=213u
-xrz14 rz13 rz14 vss rppd w=0.5u l=213u
-xrz15 rz14 rz15 vss rppd w=0.5u l=213u
-xrz16 rz15 vss vss rppd w=0.5u l=213u
+xmz vz gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; 200 um2 at gm/id 10, 0.16 %; i_z 0.49 ua
+xzs vz pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; copy of i_p at vz makes i_z flat in i*r; 200 um2 at gm/id 10
+xrz1 vz rz1 vss rppd w=0.5u l=520u  ; 8 x 270 kohm of rppd, tuned for i_z*r flat over -20 to 85 c
+xrz2 rz1 rz2 vss rppd w=0.5u l=520u
+xrz3 rz2 rz3 vss rppd w=0.5u l=520u
+xrz4 rz3 rz4 vss rppd w=0.5u l=520u
+xrz5 rz4 rz5 vss rppd w=0.5u l=520u
+xrz6 rz5 rz6 vss rppd w=0.5u l=520u
+xrz7 rz6 rz7 vss rppd w=0.5u l=520u
+xrz8 rz7 vss vss rppd w=0.5u l=520u
 
 * vbe ota
-xtail2 tail2 pn vss vss sg13_lv_nmos w=2u l=10u                ; 0.2 ua
-xi3a x2 vz i3a vss sg13_lv_nmos w=1u l=10u                     ; w/l 1/20 for vgs 0.3 v at the vbe common mode
-xi3b i3a vz tail2 vss sg13_lv_nmos w=1u l=10u
-xi4a gz va i4a vss sg13_lv_nmos w=1u l=10u
-xi4b i4a va tail2 vss sg13_lv_nmos w=1u l=10u
-xl3 x2 x2 vdd vdd sg13_lv_pmos w=0.5u l=8u                     ; vsg matched to the gz fingers
-xl4 gz x2 vdd vdd sg13_lv_pmos w=0.5u l=8u
-xcz gz vz cap_cmim w=32u l=32u                                 ; 1.5 pf miller around xmz, 71 deg at 0.6 mhz
+xtail2 tail2 pnf vss vss sg13_lv_nmos w=0.7u l=36u  ; 90 na tail, copy of the ptat diode
+xi3a x2 vz tail2 vss sg13_lv_nmos w=2u l=20u  ; 40 um2 a side, 1 mv of offset is 0.1 % of i_z
+xi4a gz va tail2 vss sg13_lv_nmos w=2u l=20u  ; matched to xi3a
+xl3 x2 x2 vdd vdd sg13_lv_pmos w=1.7u l=23u  ; vsg matched to xmz
+xl4 gz x2 vdd vdd sg13_lv_pmos w=1.7u l=23u  ; matched to xl3
+xcz gz vdd cap_cmim w=100u l=100u  ; 15 pf on gz with the gz gates, 67 deg at 62 khz at tt
 
-* output mirrors
-xosrc i_r1_src gp vdd vdd sg13_lv_pmos w=4u l=8u ng=2          ; two units of i_p
-xosnkc i_r1_snk pnc snk vss sg13_lv_nmos w=5u l=2u             ; cascode holds the copies at the diode's vds
-xosnk snk pn vss vss sg13_lv_nmos w=4u l=8u ng=2               ; two units of i_p
-xo_i_th i_th gz vdd vdd sg13_lv_pmos w=10u l=8u ng=10          ; ten fingers of xmz's size, 1.0 ua
-xo_i_z i_z gz vdd vdd sg13_lv_pmos w=4.6u l=4u ng=10           ; ten short fingers, 1.0 ua, quarter gate area to keep gz fast
-xo_ib_cgen ib_cgen gz vdd vdd sg13_lv_pmos w=4.6u l=4u ng=10
-xo_ib_thr ib_thr gz vdd vdd sg13_lv_pmos w=4.6u l=4u ng=10
-xo_ib_cmp ib_cmp gz vdd vdd sg13_lv_pmos w=4.6u l=4u ng=10
+* outputs: i_src is two ptat units plus the dac, i_th two units of xmz
+xrsa vdd ssa vss rppd w=0.5u l=1600u  ; matched to xrpa
+xsa isum gp ssa vdd sg13_lv_pmos w=10u l=4u  ; ptat unit, i_src is two units plus the dac
+xrsb vdd ssb vss rppd w=0.5u l=1600u  ; matched to xrpa
+xsb isum gp ssb vdd sg13_lv_pmos w=10u l=4u  ; ptat unit
+xosrc i_r1_src enb isum vdd sg13_lv_pmos w=2u l=0.5u  ; output switch carries all of i_src; cuts it in power-down
+xtha i_th gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; unit copy of xmz, i_th is two units, 0.2 % sigma
+xthb i_th gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; unit copy of xmz
+xo_i_z i_z gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy, 48 um2 for a few percent
+xo_ib_cgen ib_cgen gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
+xo_ib_thr ib_thr gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
+xo_ib_cmp ib_cmp gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 
-* trim step reference
-xzcf zcc gz vdd vdd sg13_lv_pmos w=1u l=8u                     ; one gz finger, 0.1 ua for the step chain
-xzcdc zcc zcc zc vss sg13_lv_nmos w=1u l=2u                    ; stacked diode for the step chain cascodes
-xzcd zc zc vss vss sg13_lv_nmos w=1u l=8u
-xzpcas zp zcc zpa vss sg13_lv_nmos w=0.6u l=2u
-xzpf zpa zc vss vss sg13_lv_nmos w=0.6u l=8u                   ; 0.063 ua into the 64-finger diode
-xzpd zp zp vdd vdd sg13_lv_pmos w=32u l=4u ng=64               ; 64 fingers of 0.5/4 at 1 na; a large diode keeps the dac gate near 1 us
-xzqcas zq zcc zqa vss sg13_lv_nmos w=0.5u l=2u
-xzqa zqa zc zqb vss sg13_lv_nmos w=0.5u l=8u                   ; three in series, 17 na feed for the src dac
-xzqb zqb zc zqc vss sg13_lv_nmos w=0.5u l=8u
-xzqc zqc zc vss vss sg13_lv_nmos w=0.5u l=8u
-xzqd zq zq vdd vdd sg13_lv_pmos w=2.4u l=1.2u ng=16            ; 16 small fingers at 1 na, the src dac needs no matching
+* i_r1 sink
+xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; sink copy of i_p in the diode's own geometry, because shorter copies lost 24 % at ss, -20 c
+xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; second sink copy
 
-* offsets
-xcn snk zc vss vss sg13_lv_nmos w=0.856u l=8u                  ; 87 na: 63 steps plus 24 na that cancels the kit's tnf in delta-vbe
-xcs i_r1_src zc vss vss sg13_lv_nmos w=0.3u l=8u               ; 40 na: 64 steps less the same 24 na
+* trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 series stacks
+xd0_0 d0_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; dac unit: 13 um2 at gz's gm/id 10 carries 16 na; bits 0 to 3 are stacks of 16, 8, 4 and 2 units
+xd0_1 d0_2 gz d0_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_2 d0_3 gz d0_2 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_3 d0_4 gz d0_3 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_4 d0_5 gz d0_4 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_5 d0_6 gz d0_5 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_6 d0_7 gz d0_6 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_7 d0_8 gz d0_7 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_8 d0_9 gz d0_8 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_9 d0_10 gz d0_9 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_10 d0_11 gz d0_10 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_11 d0_12 gz d0_11 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_12 d0_13 gz d0_12 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_13 d0_14 gz d0_13 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_14 d0_15 gz d0_14 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd0_15 ds0 gz d0_15 vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw0 isum t0b ds0 vdd sg13_lv_pmos w=0.5u l=0.5u  ; l 0.5u keeps the off leakage near 10 pa
+xd1_0 d1_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_1 d1_2 gz d1_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_2 d1_3 gz d1_2 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_3 d1_4 gz d1_3 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_4 d1_5 gz d1_4 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_5 d1_6 gz d1_5 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_6 d1_7 gz d1_6 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1_7 ds1 gz d1_7 vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw1 isum t1b ds1 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd2_0 d2_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd2_1 d2_2 gz d2_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd2_2 d2_3 gz d2_2 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd2_3 ds2 gz d2_3 vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw2 isum t2b ds2 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd3_0 d3_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd3_1 ds3 gz d3_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw3 isum t3b ds3 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd4_0 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 4, one unit, 16 na
+xsw4 isum t4b ds4 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd5_0 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 5, two units
+xd5_1 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw5 isum t5b ds5 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd6_0 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 6, four units
+xd6_1 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd6_2 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd6_3 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw6 isum t6b ds6 vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* constant taken out of the ptat units
+xx0 ve gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; constant into r_p: i_x = 1.5 units lowers each ptat unit by 24 na, so code 64 leaves v_r1 ptat
+xxs_0 xs_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xxs_1 ve gz xs_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+
+* sink coarse dac
+xdnf dn gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; one dac unit feeds the coarse sink dac
+xdn dn dn vss vss sg13_lv_nmos w=1u l=10u  ; 16 na diode, weak inversion
+xk0 i_r1_snk dn vss vss sg13_lv_nmos w=1u l=10u  ; 16 na so that i_src - i_snk stays within -16 to +15 na
+xk5_0 k5 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 5 of the sink, 2 units
+xk5_1 k5 dn vss vss sg13_lv_nmos w=1u l=10u
+xks5 i_r1_snk t5p k5 vss sg13_lv_nmos w=0.5u l=0.5u
+xk6_0 k6 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 6 of the sink, 4 units
+xk6_1 k6 dn vss vss sg13_lv_nmos w=1u l=10u
+xk6_2 k6 dn vss vss sg13_lv_nmos w=1u l=10u
+xk6_3 k6 dn vss vss sg13_lv_nmos w=1u l=10u
+xks6 i_r1_snk t6p k6 vss sg13_lv_nmos w=0.5u l=0.5u
 
 * trim inverters
-xt0bn t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt0bp t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt0pn t0p t0b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt0pp t0p t0b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt1bn t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt1bp t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt1pn t1p t1b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt1pp t1p t1b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt2bn t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt2bp t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt2pn t2p t2b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt2pp t2p t2b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt3bn t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt3bp t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt3pn t3p t3b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt3pp t3p t3b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt4bn t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt4bp t4b t4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt4pn t4p t4b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt4pp t4p t4b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt5bn t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt5bp t5b t5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt5pn t5p t5b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt5pp t5p t5b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt6bn t6b t6 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt6bp t6b t6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xt6pn t6p t6b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt6pp t6p t6b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt0bn t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt0bp t0b t0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt1bn t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt1bp t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt2bn t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt2bp t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt3bn t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt3bp t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt4bn t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt4bp t4b t4 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt5bn t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt5bp t5b t5 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt6bn t6b t6 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt6bp t6b t6 vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt5pn t5p t5b vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt5pp t5p t5b vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xt6pn t6p t6b vss vss sg13_lv_nmos w=0.5u l=0.5u
+xt6pp t6p t6b vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
-* dac into i_r1_src, true bits
-xds0 ds0 zq vdd vdd sg13_lv_pmos w=0.15u l=1.2u                ; small units, src only follows snk within 10 na
-xss0 i_r1_src t0b ds0 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds1 ds1 zq vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=2
-xss1 i_r1_src t1b ds1 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds2 ds2 zq vdd vdd sg13_lv_pmos w=0.6u l=1.2u ng=4
-xss2 i_r1_src t2b ds2 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds3 ds3 zq vdd vdd sg13_lv_pmos w=1.2u l=1.2u ng=8
-xss3 i_r1_src t3b ds3 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds4 ds4 zq vdd vdd sg13_lv_pmos w=2.4u l=1.2u ng=16
-xss4 i_r1_src t4b ds4 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds5 ds5 zq vdd vdd sg13_lv_pmos w=4.8u l=1.2u ng=32
-xss5 i_r1_src t5b ds5 vdd sg13_lv_pmos w=0.5u l=0.5u
-xds6 ds6 zq vdd vdd sg13_lv_pmos w=9.6u l=1.2u ng=64
-xss6 i_r1_src t6b ds6 vdd sg13_lv_pmos w=0.5u l=0.5u
-
-* dac into i_r1_snk, inverted bits
-xdk0 dk0 zp vdd vdd sg13_lv_pmos w=0.5u l=4u                   ; dac unit 0.5/4, 2 um2 per na
-xsk0 i_r1_snk t0p dk0 vdd sg13_lv_pmos w=0.5u l=0.5u           ; l 0.5u keeps the off leakage near 10 pa
-xdk1 dk1 zp vdd vdd sg13_lv_pmos w=1u l=4u ng=2
-xsk1 i_r1_snk t1p dk1 vdd sg13_lv_pmos w=0.5u l=0.5u
-xdk2 dk2 zp vdd vdd sg13_lv_pmos w=2u l=4u ng=4
-xsk2 i_r1_snk t2p dk2 vdd sg13_lv_pmos w=0.5u l=0.5u
-xdk3 dk3 zp vdd vdd sg13_lv_pmos w=4u l=4u ng=8
-xsk3 i_r1_snk t3p dk3 vdd sg13_lv_pmos w=0.5u l=0.5u
-xdk4 dk4 zp vdd vdd sg13_lv_pmos w=8u l=4u ng=16
-xsk4 i_r1_snk t4p dk4 vdd sg13_lv_pmos w=0.5u l=0.5u
-xdk5 dk5 zp vdd vdd sg13_lv_pmos w=16u l=4u ng=32
-xsk5 i_r1_snk t5p dk5 vdd sg13_lv_pmos w=0.5u l=0.5u
-xdk6 dk6 zp vdd vdd sg13_lv_pmos w=32u l=4u ng=64
-xsk6 i_r1_snk t6p dk6 vdd sg13_lv_pmos w=0.5u l=0.5u
-
-* start-up
-xsen su pn sen vss sg13_lv_nmos w=2u l=8u                      ; copy of i_p pulls su low once the core runs
-xsene sen enp vss vss sg13_lv_nmos w=0.5u l=0.13u              ; opens the detector in power-down, where su rests high
-xsua su va sua vdd sg13_lv_pmos w=0.15u l=10u                  ; weak pull-up, about 15 na while va is up
+* start-up of the ptat loop
+xsen su pnf sen vss sg13_lv_nmos w=2u l=10u  ; copy of i_p pulls su low once the core runs
+xsene sen enp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsua su va sua vdd sg13_lv_pmos w=0.15u l=10u  ; weak pull-up, about 15 na while va is up
 xsub sua va sub vdd sg13_lv_pmos w=0.15u l=10u
 xsuc sub va vdd vdd sg13_lv_pmos w=0.15u l=10u
-xkick gp su kick vss sg13_lv_nmos w=0.3u l=10u                 ; about 1.5 ua on gp while su is high
-xkicke kick enp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xkick gp su kick vss sg13_lv_nmos w=0.3u l=20u  ; kick sink, two in series to keep its leakage at ff, 85 c below 100 pa
+xkick2 kick su kick2 vss sg13_lv_nmos w=0.3u l=20u
+xkicke kick2 enp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrpk vdd spk vss rppd w=0.5u l=1600u
+xpk pk gp spk vdd sg13_lv_pmos w=10u l=4u  ; ptat unit switched in as a diode during the kick, so gp stops near its operating point
+xskn sk su vss vss sg13_lv_nmos w=0.3u l=1u
+xskp sk su vdd vdd sg13_lv_pmos w=0.3u l=1u
+xpks pk sk gp vdd sg13_lv_pmos w=0.3u l=1u  ; long, because a short switch leaked 1 nA into gp at ff, 85 c
+xeq va su vb vss sg13_lv_nmos w=1u l=0.5u  ; shorts va and vb during the kick, so the amplifier sees no false error
+
+* start-up of the vbe loop
+xzsp zs gz vdd vdd sg13_lv_pmos w=0.5u l=8u  ; copy of i_z against a copy of i_p decides the gz kick
+xzsn zs pnf vss vss sg13_lv_nmos w=0.5u l=72u
+xzspd zs enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xzin zk zs vss vss sg13_lv_nmos w=0.3u l=1u
+xzip zk zs vdd vdd sg13_lv_pmos w=0.3u l=1u
+xkz gz zk kz vss sg13_lv_nmos w=0.3u l=10u  ; gz kick sink, two in series
+xkz2 kz zk kz2 vss sg13_lv_nmos w=0.3u l=10u
+xkze kz2 enp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xzk zkd gz vdd vdd sg13_lv_pmos w=2.175u l=23u  ; quarter xmz switched in as a diode during the gz kick
+xzks zkd zs gz vdd sg13_lv_pmos w=0.3u l=1u  ; long, as xpks
 
 * power-down
-xpdva va enb vss vss sg13_lv_nmos w=0.15u l=0.13u                ; holds both npn at zero bias so the power-down point converges, small for gate and drain leakage
+xpdva va enb vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds both npn at zero bias so the power-down point converges, small for gate and drain leakage
 xpdvb vb enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpdgp gp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpdgz gz enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpdzp zp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpdzq zq enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpdpn pn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpdzc zc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpdgp gp enp pdgp vdd sg13_lv_pmos w=0.3u l=0.5u  ; two in series, 0.5u long, for leakage below 100 pa at ff, 85 c
+xpdgp2 pdgp enp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xpdgz gz enp pdgz vdd sg13_lv_pmos w=0.3u l=0.5u  ; two in series
+xpdgz2 pdgz enp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xpdx1 x1 enp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpdx2 x2 enp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpdpn pnf enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpddn dn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire load
 cw_enb enb vss 2f
@@ -190,20 +349,15 @@ cw_ve ve vss 2f
 cw_rp1 rp1 vss 2f
 cw_rp2 rp2 vss 2f
 cw_rp3 rp3 vss 2f
+cw_spa spa vss 2f
+cw_spb spb vss 2f
 cw_gp gp vss 2f
-cw_pnc pnc vss 2f
-cw_pn pn vss 2f
+cw_spn spn vss 2f
+cw_pnf pnf vss 2f
 cw_tail1 tail1 vss 2f
 cw_x1 x1 vss 2f
-cw_i1a i1a vss 2f
-cw_i1b i1b vss 2f
-cw_i1c i1c vss 2f
-cw_i2a i2a vss 2f
-cw_i2b i2b vss 2f
-cw_i2c i2c vss 2f
-cw_vz vz vss 2f
-cw_gz gz vss 2f
-cw_zs zs vss 2f
+cw_sl1 sl1 vss 2f
+cw_sl2 sl2 vss 2f
 cw_rz1 rz1 vss 2f
 cw_rz2 rz2 vss 2f
 cw_rz3 rz3 vss 2f
@@ -211,58 +365,73 @@ cw_rz4 rz4 vss 2f
 cw_rz5 rz5 vss 2f
 cw_rz6 rz6 vss 2f
 cw_rz7 rz7 vss 2f
-cw_rz8 rz8 vss 2f
-cw_rz9 rz9 vss 2f
-cw_rz10 rz10 vss 2f
-cw_rz11 rz11 vss 2f
-cw_rz12 rz12 vss 2f
-cw_rz13 rz13 vss 2f
-cw_rz14 rz14 vss 2f
-cw_rz15 rz15 vss 2f
+cw_vz vz vss 2f
+cw_gz gz vss 2f
 cw_tail2 tail2 vss 2f
 cw_x2 x2 vss 2f
-cw_i3a i3a vss 2f
-cw_i4a i4a vss 2f
-cw_snk snk vss 2f
-cw_zcc zcc vss 2f
-cw_zc zc vss 2f
-cw_zp zp vss 2f
-cw_zpa zpa vss 2f
-cw_zq zq vss 2f
-cw_zqa zqa vss 2f
-cw_zqb zqb vss 2f
-cw_zqc zqc vss 2f
-cw_t0b t0b vss 2f
-cw_t0p t0p vss 2f
-cw_t1b t1b vss 2f
-cw_t1p t1p vss 2f
-cw_t2b t2b vss 2f
-cw_t2p t2p vss 2f
-cw_t3b t3b vss 2f
-cw_t3p t3p vss 2f
-cw_t4b t4b vss 2f
-cw_t4p t4p vss 2f
-cw_t5b t5b vss 2f
-cw_t5p t5p vss 2f
-cw_t6b t6b vss 2f
-cw_t6p t6p vss 2f
+cw_ssa ssa vss 2f
+cw_ssb ssb vss 2f
+cw_isum isum vss 2f
+cw_d0_1 d0_1 vss 2f
+cw_d0_2 d0_2 vss 2f
+cw_d0_3 d0_3 vss 2f
+cw_d0_4 d0_4 vss 2f
+cw_d0_5 d0_5 vss 2f
+cw_d0_6 d0_6 vss 2f
+cw_d0_7 d0_7 vss 2f
+cw_d0_8 d0_8 vss 2f
+cw_d0_9 d0_9 vss 2f
+cw_d0_10 d0_10 vss 2f
+cw_d0_11 d0_11 vss 2f
+cw_d0_12 d0_12 vss 2f
+cw_d0_13 d0_13 vss 2f
+cw_d0_14 d0_14 vss 2f
+cw_d0_15 d0_15 vss 2f
 cw_ds0 ds0 vss 2f
+cw_d1_1 d1_1 vss 2f
+cw_d1_2 d1_2 vss 2f
+cw_d1_3 d1_3 vss 2f
+cw_d1_4 d1_4 vss 2f
+cw_d1_5 d1_5 vss 2f
+cw_d1_6 d1_6 vss 2f
+cw_d1_7 d1_7 vss 2f
 cw_ds1 ds1 vss 2f
+cw_d2_1 d2_1 vss 2f
+cw_d2_2 d2_2 vss 2f
+cw_d2_3 d2_3 vss 2f
 cw_ds2 ds2 vss 2f
+cw_d3_1 d3_1 vss 2f
 cw_ds3 ds3 vss 2f
 cw_ds4 ds4 vss 2f
 cw_ds5 ds5 vss 2f
 cw_ds6 ds6 vss 2f
-cw_dk0 dk0 vss 2f
-cw_dk1 dk1 vss 2f
-cw_dk2 dk2 vss 2f
-cw_dk3 dk3 vss 2f
-cw_dk4 dk4 vss 2f
-cw_dk5 dk5 vss 2f
-cw_dk6 dk6 vss 2f
+cw_xs_1 xs_1 vss 2f
+cw_k5 k5 vss 2f
+cw_k6 k6 vss 2f
+cw_dn dn vss 2f
+cw_t0b t0b vss 2f
+cw_t1b t1b vss 2f
+cw_t2b t2b vss 2f
+cw_t3b t3b vss 2f
+cw_t4b t4b vss 2f
+cw_t5b t5b vss 2f
+cw_t6b t6b vss 2f
+cw_t5p t5p vss 2f
+cw_t6p t6p vss 2f
+cw_spk spk vss 2f
+cw_pk pk vss 2f
+cw_sk sk vss 2f
 cw_su su vss 2f
+cw_sen sen vss 2f
 cw_sua sua vss 2f
 cw_sub sub vss 2f
 cw_kick kick vss 2f
-cw_sen sen vss 2f
+cw_kick2 kick2 vss 2f
+cw_zkd zkd vss 2f
+cw_zs zs vss 2f
+cw_zk zk vss 2f
+cw_kz kz vss 2f
+cw_kz2 kz2 vss 2f
+cw_pdgp pdgp vss 2f
+cw_pdgz pdgz vss 2f
 .ends ptat
