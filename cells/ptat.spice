@@ -216,42 +216,16 @@ xo_ib_cmp ib_cmp gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; sink copy of i_p in the diode's own geometry, because shorter copies lost 24 % at ss, -20 c
 xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; second sink copy
 
-* trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 series stacks
-xd0_0 d0_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; dac unit: 13 um2 at gz's gm/id 10 carries 16 na; bits 0 to 3 are stacks of 16, 8, 4 and 2 units
-xd0_1 d0_2 gz d0_1 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_2 d0_3 gz d0_2 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_3 d0_4 gz d0_3 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_4 d0_5 gz d0_4 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_5 d0_6 gz d0_5 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_6 d0_7 gz d0_6 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_7 d0_8 gz d0_7 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_8 d0_9 gz d0_8 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_9 d0_10 gz d0_9 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_10 d0_11 gz d0_10 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_11 d0_12 gz d0_11 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_12 d0_13 gz d0_12 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_13 d0_14 gz d0_13 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_14 d0_15 gz d0_14 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd0_15 ds0 gz d0_15 vdd sg13_lv_pmos w=0.35u l=37.6u
+* trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 one device 16, 8, 4 and 2 units long
+xd0 ds0 gz vdd vdd sg13_lv_pmos w=0.35u l=536u  ; one device about 16 units long, 1 na, shortened by 11 % because very long devices carry less than 1/l; a series stack settled over 100 us through its inner nodes
 xsw0 isum t0b ds0 vdd sg13_lv_pmos w=0.5u l=0.5u  ; l 0.5u keeps the off leakage near 10 pa
-xd1_0 d1_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_1 d1_2 gz d1_1 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_2 d1_3 gz d1_2 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_3 d1_4 gz d1_3 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_4 d1_5 gz d1_4 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_5 d1_6 gz d1_5 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_6 d1_7 gz d1_6 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd1_7 ds1 gz d1_7 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd1 ds1 gz vdd vdd sg13_lv_pmos w=0.35u l=278.2u
 xsw1 isum t1b ds1 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd2_0 d2_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xd2_1 d2_2 gz d2_1 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd2_2 d2_3 gz d2_2 vdd sg13_lv_pmos w=0.35u l=37.6u
-xd2_3 ds2 gz d2_3 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd2 ds2 gz vdd vdd sg13_lv_pmos w=0.35u l=144.1u
 xsw2 isum t2b ds2 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd3_0 d3_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xd3_1 ds3 gz d3_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xd3 ds3 gz vdd vdd sg13_lv_pmos w=0.35u l=74u
 xsw3 isum t3b ds3 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd4_0 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 4, one unit, 16 na
+xd4_0 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; dac unit: 13 um2 at the gm/id 10 of gz carries 16 na
 xsw4 isum t4b ds4 vdd sg13_lv_pmos w=0.5u l=0.5u
 xd5_0 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 5, two units
 xd5_1 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
@@ -264,8 +238,7 @@ xsw6 isum t6b ds6 vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * constant taken out of the ptat units
 xx0 ve gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; constant into r_p: i_x = 1.5 units lowers each ptat unit by 24 na, so code 64 leaves v_r1 ptat
-xxs_0 xs_1 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xxs_1 ve gz xs_1 vdd sg13_lv_pmos w=0.35u l=37.6u
+xxs ve gz vdd vdd sg13_lv_pmos w=0.35u l=74u  ; half a unit
 
 * sink coarse dac
 xdnf dn gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; one dac unit feeds the coarse sink dac
@@ -372,40 +345,13 @@ cw_x2 x2 vss 2f
 cw_ssa ssa vss 2f
 cw_ssb ssb vss 2f
 cw_isum isum vss 2f
-cw_d0_1 d0_1 vss 2f
-cw_d0_2 d0_2 vss 2f
-cw_d0_3 d0_3 vss 2f
-cw_d0_4 d0_4 vss 2f
-cw_d0_5 d0_5 vss 2f
-cw_d0_6 d0_6 vss 2f
-cw_d0_7 d0_7 vss 2f
-cw_d0_8 d0_8 vss 2f
-cw_d0_9 d0_9 vss 2f
-cw_d0_10 d0_10 vss 2f
-cw_d0_11 d0_11 vss 2f
-cw_d0_12 d0_12 vss 2f
-cw_d0_13 d0_13 vss 2f
-cw_d0_14 d0_14 vss 2f
-cw_d0_15 d0_15 vss 2f
 cw_ds0 ds0 vss 2f
-cw_d1_1 d1_1 vss 2f
-cw_d1_2 d1_2 vss 2f
-cw_d1_3 d1_3 vss 2f
-cw_d1_4 d1_4 vss 2f
-cw_d1_5 d1_5 vss 2f
-cw_d1_6 d1_6 vss 2f
-cw_d1_7 d1_7 vss 2f
 cw_ds1 ds1 vss 2f
-cw_d2_1 d2_1 vss 2f
-cw_d2_2 d2_2 vss 2f
-cw_d2_3 d2_3 vss 2f
 cw_ds2 ds2 vss 2f
-cw_d3_1 d3_1 vss 2f
 cw_ds3 ds3 vss 2f
 cw_ds4 ds4 vss 2f
 cw_ds5 ds5 vss 2f
 cw_ds6 ds6 vss 2f
-cw_xs_1 xs_1 vss 2f
 cw_k5 k5 vss 2f
 cw_k6 k6 vss 2f
 cw_dn dn vss 2f
