@@ -13,10 +13,10 @@ xm3c m3s2 g3 m3s3 vss sg13_lv_nmos w=4u l=8u
 xm3d m3s3 g3 vss vss sg13_lv_nmos w=4u l=8u
 
 * r1, four segments
-xr1a g3 r1n1 vss rppd w=0.5u l=110u   ; 230 kohm carries 0.5 uA for v_r1 115 mv
-xr1b r1n1 r1n2 vss rppd w=0.5u l=110u
-xr1c r1n2 r1n3 vss rppd w=0.5u l=110u
-xr1d r1n3 g1 vss rppd w=0.5u l=110u
+xr1a g3 r1n1 vss rppd w=1u l=110u   ; 115 kohm carries 1.0 uA for v_r1 115 mv
+xr1b r1n1 r1n2 vss rppd w=1u l=110u
+xr1c r1n2 r1n3 vss rppd w=1u l=110u
+xr1d r1n3 g1 vss rppd w=1u l=110u
 
 * 2:1 mirror and m5 copy
 xm2 d1 gp vdd vdd sg13_lv_pmos w=10u l=20u    ; 200 um2 unit for 0.3 % matching, vsg 0.47 v leaves 0.4 v of vds

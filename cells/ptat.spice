@@ -152,7 +152,7 @@ xq2_124 vb vb ve vss npn13G2 selft=0
 xq2_125 vb vb ve vss npn13G2 selft=0
 xq2_126 vb vb ve vss npn13G2 selft=0
 xq2_127 vb vb ve vss npn13G2 selft=0
-xrp1 ve rp1 vss rppd w=0.5u l=110u  ; r_p, four segments in r1's geometry, 224 kohm sets i_p near 0.22 ua
+xrp1 ve rp1 vss rppd w=0.5u l=110u  ; r_p, four segments of 0.5x110 um, 224 kohm sets i_p near 0.22 ua
 xrp2 rp1 rp2 vss rppd w=0.5u l=110u
 xrp3 rp2 rp3 vss rppd w=0.5u l=110u
 xrp4 rp3 vss vss rppd w=0.5u l=110u
@@ -177,7 +177,7 @@ xrl1 vdd sl1 vss rppd w=0.5u l=1600u  ; loads are ptat units, so they add 0.13 m
 xl1 x1 x1 sl1 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as diode load
 xrl2 vdd sl2 vss rppd w=0.5u l=1600u
 xl2 gp x1 sl2 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as output load
-xcgp gp vdd cap_cmim w=30u l=30u  ; 1.35 pf dominant pole, 65 deg at 32 khz at tt
+xcgp gp vdd cap_cmim w=15u l=15u  ; 1.35 pf dominant pole, 65 deg at 32 khz at tt
 
 * vbe/r branch
 xmz vz gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; 200 um2 at gm/id 10, 0.16 %; i_z 0.49 ua
@@ -192,7 +192,7 @@ xrz7 rz6 rz7 vss rppd w=0.5u l=520u
 xrz8 rz7 vss vss rppd w=0.5u l=520u
 
 * vbe ota
-xtail2 tail2 pnf vss vss sg13_lv_nmos w=0.7u l=36u  ; 90 na tail, copy of the ptat diode
+xtail2 tail2 pnf vss vss sg13_lv_nmos w=1.0u l=36u  ; 0.16 ua tail, copy of the ptat diode, for slew on gz
 xi3a x2 vz tail2 vss sg13_lv_nmos w=2u l=20u  ; 40 um2 a side, 1 mv of offset is 0.1 % of i_z
 xi4a gz va tail2 vss sg13_lv_nmos w=2u l=20u  ; matched to xi3a
 xl3 x2 x2 vdd vdd sg13_lv_pmos w=1.7u l=23u  ; vsg matched to xmz
@@ -201,9 +201,13 @@ xcz gz vdd cap_cmim w=100u l=100u  ; 15 pf on gz with the gz gates, 67 deg at 62
 
 * outputs: i_src is two ptat units plus the dac, i_th two units of xmz
 xrsa vdd ssa vss rppd w=0.5u l=1600u  ; matched to xrpa
-xsa isum gp ssa vdd sg13_lv_pmos w=10u l=4u  ; ptat unit, i_src is two units plus the dac
+xsa isum gp ssa vdd sg13_lv_pmos w=10u l=4u  ; ptat unit, i_src is four units plus the dac
 xrsb vdd ssb vss rppd w=0.5u l=1600u  ; matched to xrpa
 xsb isum gp ssb vdd sg13_lv_pmos w=10u l=4u  ; ptat unit
+xrsc vdd ssc vss rppd w=0.5u l=1600u  ; matched to xrpa
+xsc isum gp ssc vdd sg13_lv_pmos w=10u l=4u  ; ptat unit
+xrsd vdd ssd vss rppd w=0.5u l=1600u  ; matched to xrpa
+xsd isum gp ssd vdd sg13_lv_pmos w=10u l=4u  ; ptat unit
 xosrc i_r1_src enb isum vdd sg13_lv_pmos w=2u l=0.5u  ; output switch carries all of i_src; cuts it in power-down
 xtha i_th gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; unit copy of xmz, i_th is two units, 0.2 % sigma
 xthb i_th gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; unit copy of xmz
@@ -213,45 +217,62 @@ xo_ib_thr ib_thr gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 xo_ib_cmp ib_cmp gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 
 * i_r1 sink
-xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; sink copy of i_p in the diode's own geometry, because shorter copies lost 24 % at ss, -20 c
-xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; second sink copy
+xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=5.6u l=72u  ; twice the diode's width at its length, because shorter copies lost 24 % at ss, -20 c; four separate copies stopped the power-down point at ss, -20 c
+xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=5.6u l=72u  ; matched to xk1a
 
-* trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 one device 16, 8, 4 and 2 units long
-xd0 ds0 gz vdd vdd sg13_lv_pmos w=0.35u l=536u  ; one device about 16 units long, 1 na, shortened by 11 % because very long devices carry less than 1/l; a series stack settled over 100 us through its inner nodes
-xsw0 isum t0b ds0 vdd sg13_lv_pmos w=0.5u l=0.5u  ; l 0.5u keeps the off leakage near 10 pa
-xd1 ds1 gz vdd vdd sg13_lv_pmos w=0.35u l=278.2u
-xsw1 isum t1b ds1 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd2 ds2 gz vdd vdd sg13_lv_pmos w=0.35u l=144.1u
-xsw2 isum t2b ds2 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd3 ds3 gz vdd vdd sg13_lv_pmos w=0.35u l=74u
-xsw3 isum t3b ds3 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd4_0 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; dac unit: 13 um2 at the gm/id 10 of gz carries 16 na
-xsw4 isum t4b ds4 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd5_0 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 5, two units
+* trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 one device 8, 4, 2 and 1 units long
+xd0 ds0 gz vdd vdd sg13_lv_pmos w=0.35u l=278.2u  ; lsb 2 na, one device about 8 units long, shortened by 7.5 % because very long devices carry less than 1/l; a series stack settled over 100 us through its inner nodes
+xsw0 isum t0b ds0 vdd sg13_lv_pmos w=0.5u l=1u  ; l 1u keeps the off leakage at ff, 85 c under 0.1 lsb
+xdump0 vss t0 ds0 vdd sg13_lv_pmos w=0.5u l=1u  ; steers the unused bit to vss, so no drain floats and the load on gz stays the same at every code
+xd1 ds1 gz vdd vdd sg13_lv_pmos w=0.35u l=144.1u
+xsw1 isum t1b ds1 vdd sg13_lv_pmos w=0.5u l=1u
+xdump1 vss t1 ds1 vdd sg13_lv_pmos w=0.5u l=1u
+xd2 ds2 gz vdd vdd sg13_lv_pmos w=0.35u l=74u
+xsw2 isum t2b ds2 vdd sg13_lv_pmos w=0.5u l=1u
+xdump2 vss t2 ds2 vdd sg13_lv_pmos w=0.5u l=1u
+xd3 ds3 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; dac unit: 13 um2 at the gm/id 10 of gz carries 16 na, 8 lsb
+xsw3 isum t3b ds3 vdd sg13_lv_pmos w=0.5u l=1u
+xdump3 vss t3 ds3 vdd sg13_lv_pmos w=0.5u l=1u
+xd4_0 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 4, two units
+xd4_1 ds4 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw4 isum t4b ds4 vdd sg13_lv_pmos w=0.5u l=1u
+xdump4 vss t4 ds4 vdd sg13_lv_pmos w=0.5u l=1u
+xd5_0 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 5, four units
 xd5_1 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xsw5 isum t5b ds5 vdd sg13_lv_pmos w=0.5u l=0.5u
-xd6_0 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 6, four units
+xd5_2 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd5_3 ds5 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw5 isum t5b ds5 vdd sg13_lv_pmos w=0.5u l=1u
+xdump5 vss t5 ds5 vdd sg13_lv_pmos w=0.5u l=1u
+xd6_0 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; bit 6, eight units
 xd6_1 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
 xd6_2 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
 xd6_3 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
-xsw6 isum t6b ds6 vdd sg13_lv_pmos w=0.5u l=0.5u
+xd6_4 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd6_5 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd6_6 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xd6_7 ds6 gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xsw6 isum t6b ds6 vdd sg13_lv_pmos w=0.5u l=1u
+xdump6 vss t6 ds6 vdd sg13_lv_pmos w=0.5u l=1u
 
 * constant taken out of the ptat units
-xx0 ve gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; constant into r_p: i_x = 1.5 units lowers each ptat unit by 24 na, so code 64 leaves v_r1 ptat
-xxs ve gz vdd vdd sg13_lv_pmos w=0.35u l=74u  ; half a unit
+xx0 ve gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; constant into r_p: i_x of 1.25 units lowers each ptat unit by 20 na, and code 64 adds 128 na against the 80 na taken
+xxs ve gz vdd vdd sg13_lv_pmos w=0.35u l=144.1u  ; a quarter unit, which centres the needed code of the mismatch runs near 64
 
 * sink coarse dac
-xdnf dn gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; one dac unit feeds the coarse sink dac
-xdn dn dn vss vss sg13_lv_nmos w=1u l=10u  ; 16 na diode, weak inversion
-xk0 i_r1_snk dn vss vss sg13_lv_nmos w=1u l=10u  ; 16 na so that i_src - i_snk stays within -16 to +15 na
-xk5_0 k5 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 5 of the sink, 2 units
+xdnf dn gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u  ; two dac units feed the coarse sink dac
+xdnf_b dn gz vdd vdd sg13_lv_pmos w=0.35u l=37.6u
+xdn dn dn vss vss sg13_lv_nmos w=1u l=10u  ; 32 na diode, weak inversion
+xk0 i_r1_snk dn vss vss sg13_lv_nmos w=1u l=10u  ; 32 na so that i_snk stays within a few percent of i_src at every code
+xk5_0 k5 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 5 of the sink, 64 na
 xk5_1 k5 dn vss vss sg13_lv_nmos w=1u l=10u
-xks5 i_r1_snk t5p k5 vss sg13_lv_nmos w=0.5u l=0.5u
-xk6_0 k6 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 6 of the sink, 4 units
+xks5 i_r1_snk t5p k5 vss sg13_lv_nmos w=0.5u l=1u
+xkdump5 vdd t5b k5 vss sg13_lv_nmos w=0.5u l=1u  ; steers the unused sink bit to vdd
+xk6_0 k6 dn vss vss sg13_lv_nmos w=1u l=10u  ; bit 6 of the sink, 128 na
 xk6_1 k6 dn vss vss sg13_lv_nmos w=1u l=10u
 xk6_2 k6 dn vss vss sg13_lv_nmos w=1u l=10u
 xk6_3 k6 dn vss vss sg13_lv_nmos w=1u l=10u
-xks6 i_r1_snk t6p k6 vss sg13_lv_nmos w=0.5u l=0.5u
+xks6 i_r1_snk t6p k6 vss sg13_lv_nmos w=0.5u l=1u
+xkdump6 vdd t6b k6 vss sg13_lv_nmos w=0.5u l=1u
 
 * trim inverters
 xt0bn t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.5u
@@ -327,10 +348,10 @@ cw_spb spb vss 2f
 cw_gp gp vss 2f
 cw_spn spn vss 2f
 cw_pnf pnf vss 2f
-cw_tail1 tail1 vss 2f
-cw_x1 x1 vss 2f
 cw_sl1 sl1 vss 2f
 cw_sl2 sl2 vss 2f
+cw_tail1 tail1 vss 2f
+cw_x1 x1 vss 2f
 cw_rz1 rz1 vss 2f
 cw_rz2 rz2 vss 2f
 cw_rz3 rz3 vss 2f
@@ -344,6 +365,8 @@ cw_tail2 tail2 vss 2f
 cw_x2 x2 vss 2f
 cw_ssa ssa vss 2f
 cw_ssb ssb vss 2f
+cw_ssc ssc vss 2f
+cw_ssd ssd vss 2f
 cw_isum isum vss 2f
 cw_ds0 ds0 vss 2f
 cw_ds1 ds1 vss 2f
