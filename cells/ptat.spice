@@ -329,6 +329,7 @@ xpdgp gp enp pdgp vdd sg13_lv_pmos w=0.3u l=0.5u  ; two in series, 0.5u long, fo
 xpdgp2 pdgp enp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xpdgz gz enp pdgz vdd sg13_lv_pmos w=0.3u l=0.5u  ; two in series
 xpdgz2 pdgz enp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xpdsum isum enp vdd vdd sg13_lv_pmos w=0.3u l=1u  ; holds isum at vdd in power-down, because the floating node stopped the power-down point of the whole circuit at ss, -20 c
 xpdx1 x1 enp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpdx2 x2 enp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpdpn pnf enb vss vss sg13_lv_nmos w=0.5u l=0.13u
