@@ -177,7 +177,7 @@ xrl1 vdd sl1 vss rppd w=0.5u l=1600u  ; loads are ptat units, so they add 0.13 m
 xl1 x1 x1 sl1 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as diode load
 xrl2 vdd sl2 vss rppd w=0.5u l=1600u
 xl2 gp x1 sl2 vdd sg13_lv_pmos w=10u l=4u  ; ptat unit as output load
-xcgp gp vdd cap_cmim w=15u l=15u  ; 1.35 pf dominant pole, 65 deg at 32 khz at tt
+xcgp gp vdd cap_cmim w=15u l=15u  ; 0.34 pf beside the gates on gp, 67 deg at 49 khz at tt
 
 * vbe/r branch
 xmz vz gz vdd vdd sg13_lv_pmos w=8.7u l=23u  ; 200 um2 at gm/id 10, 0.16 %; i_z 0.49 ua
@@ -197,9 +197,9 @@ xi3a x2 vz tail2 vss sg13_lv_nmos w=2u l=20u  ; 40 um2 a side, 1 mv of offset is
 xi4a gz va tail2 vss sg13_lv_nmos w=2u l=20u  ; matched to xi3a
 xl3 x2 x2 vdd vdd sg13_lv_pmos w=1.7u l=23u  ; vsg matched to xmz
 xl4 gz x2 vdd vdd sg13_lv_pmos w=1.7u l=23u  ; matched to xl3
-xcz gz vdd cap_cmim w=100u l=100u  ; 15 pf on gz with the gz gates, 67 deg at 62 khz at tt
+xcz gz vdd cap_cmim w=100u l=100u  ; 15 pf on gz with the gz gates, 62 deg at 78 khz at tt
 
-* outputs: i_src is two ptat units plus the dac, i_th two units of xmz
+* outputs: i_src is four ptat units plus the dac, i_th two units of xmz
 xrsa vdd ssa vss rppd w=0.5u l=1600u  ; matched to xrpa
 xsa isum gp ssa vdd sg13_lv_pmos w=10u l=4u  ; ptat unit, i_src is four units plus the dac
 xrsb vdd ssb vss rppd w=0.5u l=1600u  ; matched to xrpa
