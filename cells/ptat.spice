@@ -217,8 +217,10 @@ xo_ib_thr ib_thr gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 xo_ib_cmp ib_cmp gz vdd vdd sg13_lv_pmos w=6u l=8u  ; bias copy
 
 * i_r1 sink
-xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=5.6u l=72u  ; twice the diode's width at its length, because shorter copies lost 24 % at ss, -20 c; four separate copies stopped the power-down point at ss, -20 c
-xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=5.6u l=72u  ; matched to xk1a
+xk1a i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; four sink copies of i_p in the diode's own geometry, because shorter copies lost 24 % at ss, -20 c and wider ones read 26 % high
+xk1b i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u  ; matched to xk1a
+xk1c i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u
+xk1d i_r1_snk pnf vss vss sg13_lv_nmos w=2.8u l=72u
 
 * trim dac on gz: bits 4 to 6 are parallel units, bits 0 to 3 one device 8, 4, 2 and 1 units long
 xd0 ds0 gz vdd vdd sg13_lv_pmos w=0.35u l=278.2u  ; lsb 2 na, one device about 8 units long, shortened by 7.5 % because very long devices carry less than 1/l; a series stack settled over 100 us through its inner nodes
