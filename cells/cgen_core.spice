@@ -17,10 +17,10 @@ xm3e m3s4 g3 m3s5 vss sg13_lv_nmos w=5.85u l=7.3u
 xm3f m3s5 g3 vss vss sg13_lv_nmos w=5.85u l=7.3u
 
 * r1, four segments, sensed three quarters up
-xr1a g3 sense vss rppd w=0.5u l=110u  ; 230 kohm carries 0.5 uA for v_r1 115 mv
-xr1b sense r1n2 vss rppd w=0.5u l=110u
-xr1c r1n2 r1n3 vss rppd w=0.5u l=110u
-xr1d r1n3 g1 vss rppd w=0.5u l=110u
+xr1a g3 sense vss rppd w=1u l=110u  ; 115 kohm carries 1.0 uA for v_r1 115 mv
+xr1b sense r1n2 vss rppd w=1u l=110u
+xr1c r1n2 r1n3 vss rppd w=1u l=110u
+xr1d r1n3 g1 vss rppd w=1u l=110u
 
 * 2:1 mirror and m5 copy
 xm2 d1 gp vdd vdd sg13_lv_pmos w=17u l=12u    ; 204 um2 unit at gm/id 10, sigma(di/i) 0.22 % a pair
