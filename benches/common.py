@@ -214,7 +214,7 @@ write {name}.raw all
 """
 
 
-def settled_bias(corner, folder, name, code, header=None, stop_us=30):
+def settled_bias(corner, folder, name, code, header=None, stop_us=80):
     """Initial conditions for the whole circuit from the bias blocks' start-up at a code, and v_hi."""
     deck = SETTLE.format(header=header or corner.header, cells=corner.netlist, bias=bias(enable=True),
                          trim=trim_sources(code), stop=stop_us, name=name)

@@ -39,9 +39,10 @@ print idis swing cap_hi cap_mid cap_lo idis_before
 .end
 """
 
-# the bias settles within 10 us of the enable step at 1 us, so 10 us of flat current closes a sample
-STOP_US = 30
-CHECK_US = 20
+# the bias blocks take up to 45 us to settle within 1 % at ss, -20 C, so a sample runs 100 us and
+# its last 20 us must be flat
+STOP_US = 100
+CHECK_US = 80
 
 
 def frequency(corner, code, deck=DECK):
