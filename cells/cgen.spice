@@ -19,9 +19,6 @@ xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well
 xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
 xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
 
-* power-down: d1 held at the supply, so that the diode amplifier lifts g1 at once on enable
-xd1pd d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-
 * start-up clamps: d3 stays within a threshold of the sense tap while the currents are far apart.
 * Both are diodes between the two nets, so they carry no current once the mirror loop has settled.
 xclu sense sense d3 vss sg13_lv_nmos w=2u l=1u
@@ -62,6 +59,7 @@ xzdh i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzoa bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u    ; two diode units, a quarter of i_z
 xzob bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzpd i_z enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbgpd bgc enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; both comparisons read false in power-down, so that a new enable finds the latch inputs low
 xbgi1n cur_okb bgc vss vss sg13_lv_nmos w=0.3u l=1u
 xbgi1p cur_okb bgc vdd vdd sg13_lv_pmos w=0.3u l=1u
 xbgi2n cur_ok cur_okb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -74,6 +72,7 @@ xvl vo v_lo vtail vss sg13_lv_nmos w=2u l=1u
 xvld1 vx vx vdd vdd sg13_lv_pmos w=1u l=2u
 xvld2 vo vx vdd vdd sg13_lv_pmos w=1u l=2u
 xvpd vx en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xvopd vo enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvi1n volt_okb vo vss vss sg13_lv_nmos w=0.3u l=1u
 xvi1p volt_okb vo vdd vdd sg13_lv_pmos w=0.3u l=1u
 xvi2n volt_ok volt_okb vss vss sg13_lv_nmos w=0.3u l=0.13u
