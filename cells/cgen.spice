@@ -19,7 +19,6 @@ xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well
 xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
 xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
 
-
 * discharge current mirror, in m1's density so that m5 sees about m2's drain voltage
 xdd i5 i5 dd1 vss sg13_lv_nmos w=5u l=10u       ; 200 um2 a stack at gm/id 6, sigma(di/i) 0.2 %
 xdd2 dd1 i5 dd2 vss sg13_lv_nmos w=5u l=10u
