@@ -99,3 +99,28 @@ These were met while the cell was rebuilt from 16 against 128 unit npn13G2 with 
 - A capacitor on va that matched the time constants of va and vb doubled the loop bandwidth, but the core stalled at start-up: vb charged faster, the amplifier turned gp off and va was stranded, at tt and at ss, -20 C. It was removed.
 - Trim DAC bits built as series stacks settled over more than 100 us through their inner nodes at about 1 nA, and every mismatch sample failed on a discharge current still moving. Single long devices replaced them, with their lengths corrected, because a very long device carries less than 1/L of a unit.
 - Kick switches of NMOS on gp and gz did not conduct with their sources above about 0.9 V. They are PMOS.
+
+Start-up of the matched PTAT cell
+---------------------------------
+
+The matched PTAT cell settles too slowly. In block transients its source current came within 1 % of its final value 21 to 30 us after enable and 18 to 27 us after a supply ramp, and I_th 28 to 43 us, at the three corners. In `signoff sim` of bias_start on the merged cells the PTAT cell's output settled in 13.9 us at tt, 39.9 us at ss and 21.3 us at ff after enable. The first cut, with one npn13G2 against eight, settled in 7 to 8 us. The row start_ptat stays open. These attempts were made, all in block transients at typical:
+
+1. A capacitor on va that matched the time constants of va and vb doubled the PTAT loop's bandwidth, but the core stalled at start-up (see the matched rebuild above), so it was removed.
+2. A smaller capacitor on gp and two to four times the VBE amplifier's tail brought the loops' crossings to 50 to 230 kHz, but the settling stayed at 20 to 35 us, and above about 90 kHz the VBE loop's margin fell to 25 to 56 degrees, probably through the pole at vz (R_Z is 2.16 Mohm). A series resistor on the gz capacitor and a Miller capacitor from gz to vz did not restore it.
+3. Switching x1 onto gp during the kick cut the PTAT loop's margin to 44 degrees, kick sinks on x1 and x2 made the settling worse (29 to 39 us), and four feeders for pnf gave no gain.
+
+The causes found are these. The amplifiers' load nodes start at vdd and only half a tail pulls them down. The kick on gz is released at about half of I_Z, after which gz slews at about 10 mV/us. The NMOS diode pnf carries about 1700 um2 of gate fed by one unit current, a time constant of about 3 us. The kick drives I_P to 1.7 to 2.3 times its final value, which pins vz low through the I_P copy. The next attempt must shorten the pnf node, either by fewer and smaller sink copies or by feeding the diode with more current, and release the kicks on a tighter comparison.
+
+Current generator loops, rebuilt
+--------------------------------
+
+- The mirror amplifier now compares d3 with the sense tap and the diode amplifier drives g1. Both loops then have a fixed sign, with return ratios of 1289 (mirror) and 804 (diode) at 10 Hz at ss, -20 C, 1.08 V (`signoff sim` of stability on the merged cells).
+- M3's gate sits V_R1 above g1, and a drain equal to g1 left M3 with little margin over V_DSsat at ff, 85 C. Both amplifiers therefore sense a tap three quarters up R1, so that d1 and d3 sit about 86 mV above g1 and M1 and M3 keep equal drain voltages.
+- The diode loop is compensated by 4.5 pF of MIM on d1, and the mirror loop by 5.6 pF of MIM from gp to d3 with 52 kohm in series, which moves the Miller zero into the left half-plane. The lv-PMOS capacitor on gp, which leaked about 13 nA, is gone.
+- Diode pairs between the sense tap and d1 and d3, added to hold the drains near the tap during start-up, conduct only beyond a threshold and so are dead-zone paths inside both loops. With and without them the discharge current settled in 31.7 us after enable at typical (`signoff sim` of bias_start), so they were removed.
+- The settling of the current generator is still 28.5 to 43.3 us after enable (start_cgen open). It follows the PTAT cell's slow settling, which it cannot be faster than, so the next attempt starts at the PTAT cell.
+
+Fault planted in the loops
+--------------------------
+
+The first planted fault left out the diode loop's 4.5 pF capacitor. The diode loop then oscillated, the stability bench's settling transients slowed down and the run timed out at 10 minutes at ss, -20 C, and the PTAT loop's operating point, taken from the end of that transient, read no loop. A time-out is no catch, so the planted fault is now a slip that leaves the loops stable: the nulling resistor in series with the mirror loop's Miller capacitor is left out. The stability bench was given 20 minutes, because the clean run took about 9 minutes at ss with eight simulations sharing the machine.
