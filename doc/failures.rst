@@ -123,4 +123,4 @@ Current generator loops, rebuilt
 Fault planted in the loops
 --------------------------
 
-The first planted fault left out the diode loop's 4.5 pF capacitor. The diode loop then oscillated, the stability bench's settling transients slowed down and the run timed out at 10 minutes at ss, -20 C, and the PTAT loop's operating point, taken from the end of that transient, read no loop. A time-out is no catch, so the planted fault is now a slip that leaves the loops stable: the nulling resistor in series with the mirror loop's Miller capacitor is left out. The stability bench was given 20 minutes, because the clean run took about 9 minutes at ss with eight simulations sharing the machine.
+The first planted fault left out the diode loop's 4.5 pF capacitor. The diode loop then oscillated, the stability bench's settling transients slowed down and the run timed out at 10 minutes at ss, -20 C, and the PTAT loop's operating point, taken from the end of that transient, read no loop. A run that does not finish is no catch, so the planted fault is now a slip that leaves the loops stable: the nulling resistor in series with the mirror loop's Miller capacitor is left out. The stability bench was given 20 minutes, because the clean run came close to 10 minutes at ss while other simulations shared the machine.
