@@ -19,13 +19,6 @@ xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well
 xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
 xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
 
-* start-up clamps: d3 stays within a threshold of the sense tap while the currents are far apart.
-* Both are diodes between the two nets, so they carry no current once the mirror loop has settled.
-xclu sense sense d3 vss sg13_lv_nmos w=2u l=1u
-xcld d3 d3 sense vss sg13_lv_nmos w=2u l=1u
-xc1u sense sense d1 vss sg13_lv_nmos w=2u l=1u
-xc1d d1 d1 sense vss sg13_lv_nmos w=2u l=1u
-
 * discharge current mirror, in m1's density so that m5 sees about m2's drain voltage
 xdd i5 i5 dd1 vss sg13_lv_nmos w=5u l=10u       ; 200 um2 a stack at gm/id 6, sigma(di/i) 0.2 %
 xdd2 dd1 i5 dd2 vss sg13_lv_nmos w=5u l=10u
