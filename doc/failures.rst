@@ -118,7 +118,13 @@ Current generator loops, rebuilt
 - M3's gate sits V_R1 above g1, and a drain equal to g1 left M3 with little margin over V_DSsat at ff, 85 C. Both amplifiers therefore sense a tap three quarters up R1, so that d1 and d3 sit about 86 mV above g1 and M1 and M3 keep equal drain voltages.
 - The diode loop is compensated by 4.5 pF of MIM on d1, and the mirror loop by 5.6 pF of MIM from gp to d3 with 52 kohm in series, which moves the Miller zero into the left half-plane. The lv-PMOS capacitor on gp, which leaked about 13 nA, is gone.
 - Diode pairs between the sense tap and d1 and d3, added to hold the drains near the tap during start-up, conduct only beyond a threshold and so are dead-zone paths inside both loops. With and without them the discharge current settled in 31.7 us after enable at typical (`signoff sim` of bias_start), so they were removed.
-- The settling of the current generator is still 28.5 to 43.3 us after enable (start_cgen open). It follows the PTAT cell's slow settling, which it cannot be faster than, so the next attempt starts at the PTAT cell.
+- A degenerated mirror amplifier of 2 uS settled in 18 us, because M3 sits near the edge of saturation and d3 has little gain at low current. The amplifier's transconductance was raised to about 14 to 18 uS and the loop compensated by the Miller capacitor above.
+- Driving g1 leaves a tail with a time constant of about 1.5 to 1.9 us: M3's gate is charged from I_src through R1, and g1's motion drags V_R1, so the time constant is about (1 + Vov1/V_R1)·R1·C_g3. Driving the middle of R1 rang, compensation at M3's inner node was unstable, and a larger gp capacitor was slower. Halving R1 with I_R1 at 1 uA halves it.
+- At ss, 85 C, 1.08 V, code 127 the loops latched at a wrong operating point with I_dis of 4.65 uA, because the sense tap lifts the mirror amplifier's input common mode to its upper limit. Its PMOS load was widened to 4/4 um.
+- Pulling d1 to vdd in power-down drew 72 uA through the diode amplifier's input pair into its output pull-down. The pull-up was removed.
+- The kick comparator's threshold drifted at ff, because a 0.5 um wide copy of a 2 um I_Z diode carried 34 % instead of 25 % of I_Z, and the kick then fought the loops in a limit cycle. The kick comparator, the bias_good comparator and the I_Z diode now use equal 0.5/4 um units.
+- Stale comparator levels in power-down made bias_good pulse at a re-enable. Pull-downs make both comparisons read false in power-down.
+- With the first PTAT cell the current generator settled in 10 to 11.5 us after enable and 7 to 11 us after a ramp (`signoff sim` of bias_start on the branch before the merge, and block transients). With the matched PTAT cell it settles in 28.5 to 43.3 us after enable (start_cgen open). It follows the PTAT cell's slow settling, which it cannot be faster than, so the next attempt starts at the PTAT cell.
 
 Fault planted in the loops
 --------------------------
