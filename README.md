@@ -38,13 +38,15 @@ This tree holds the first cut in transistors of every analog block, the sequence
 
 A half-period is one capacitor ramp from V_hi to V_lo. The multiplexers swap the comparator's inputs between the two capacitors, so that its offset lengthens one half-period and shortens the other, and the frequency is always averaged over whole pairs. V_R1 is PTAT and the swing V_hi − V_lo is constant, because the kit's mobility exponent is close to 2 (see the tables below). The trim moves only the constant part of V_R1.
 
+V_R1 is set by the PTAT cell's source current alone. The diode amplifier drives g1, the lower end of R1, so the current into g3 (1.0 uA at code 64, through 115 kohm) is the whole of R1's current, and the sink at g1 only has to carry about as much. Both amplifiers of the current generator compare their drain with a tap three quarters up R1, which keeps M1 and M3 at equal drain voltages and gives M3 room over its saturation voltage at ff, 85 C. Between the two discharge phases the discharge current is drawn from v_hi through a dump switch, so its drain node never floats.
+
 | block | file | contents |
 |---|---|---|
-| ptat | cells/ptat.spice | npn13G2 1:8 ΔVBE cell, VBE/R loop for I_Z, 7-bit DAC into I_R1, output copies |
-| cgen | cells/cgen.spice | parent of cgen_core, ota_mirror and ota_diode, start-up, power-down, I_dis mirror, bias_good |
-| cgen_core | cells/cgen_core.spice | M1/M3 as series stacks, R1 in rppd, 2:1 mirror and M5 |
+| ptat | cells/ptat.spice | ΔVBE cell of 16 against 128 unit npn13G2, degenerated PMOS units, VBE/R loop for I_Z, steered 7-bit DAC, I_R1 source and sink, output copies |
+| cgen | cells/cgen.spice | parent of cgen_core, ota_mirror and ota_diode, MIM compensation, start-up, power-down, I_dis mirror, bias_good |
+| cgen_core | cells/cgen_core.spice | M1/M3 as series stacks of 256 um2, R1 in rppd with its sense tap, 2:1 mirror and M5 of 204 um2 units |
 | thresholds | cells/thresholds.spice | rppd divider carried by i_th, V_lo device, v_hi buffer |
-| refcap | cells/refcap.spice | C_A and C_B (4.5 pF MOS gates), recharge and discharge switches |
+| refcap | cells/refcap.spice | C_A and C_B (4.5 pF MOS gates), recharge, discharge and dump switches |
 | chopmux | cells/chopmux.spice | two transmission-gate multiplexers |
 | comparator | cells/comparator.spice | preamplifier, latch with designed hysteresis, output stage |
 | tdelay | cells/tdelay.spice | current-starved and Schmitt inverters, 3 to 6 ns |
