@@ -92,7 +92,13 @@ def sample(process, group, seed, folder):
     keep = set(GROUPS) if group == "all" else {group}
     corner = SimpleNamespace(header=header(process, seed), netlist=masked(text, keep),
                              folder=folder / group / f"sample_{seed}")
-    return mismatch.frequency(corner, 64, deck=DECK)
+
+    # a sample that fails is counted and named in the table, never dropped silently
+    try:
+        return mismatch.frequency(corner, 64, deck=DECK)
+    except BenchError as error:
+        print(f"# {group}, sample {seed}: {error}", file=sys.stderr)
+        return float("nan")
 
 
 def main(argv=None):
@@ -111,14 +117,18 @@ def main(argv=None):
     table = dict(zip(jobs, results))
 
     print(f"# {args.process}, 27 C, 1.2 V, code 64, seeds 1 to {args.samples}, f from the frequency equation")
-    print(f"{'group':<12} {'sigma_f_pct':>11}  contents")
+    print(f"{'group':<12} {'sigma_f_pct':>11} {'samples':>8}  contents")
     shares = []
     for group in names:
         values = np.array([table[group, seed] for seed in range(1, args.samples + 1)])
-        sigma = values.std(ddof=1) / values.mean() * 100
+        good = values[np.isfinite(values)]
+        if len(good) < 2:
+            raise BenchError(f"{group}: {len(good)} of {args.samples} samples ran")
+        sigma = good.std(ddof=1) / good.mean() * 100
         if group != "all":
             shares.append(sigma)
-        print(f"{group:<12} {sigma:11.2f}  {GROUPS.get(group, 'every device drawn')}")
+        used = f"{len(good)}/{args.samples}"
+        print(f"{group:<12} {sigma:11.2f} {used:>8}  {GROUPS.get(group, 'every device drawn')}")
     print(f"{'rss':<12} {np.sqrt(np.sum(np.square(shares))):11.2f}  root sum of squares of the groups")
     return 0
 
