@@ -251,3 +251,48 @@ While neither discharge switch is closed, I_dis is drawn from v_hi through a dum
      - erodes trimmed_pvt
      - The dump closes one gate after both discharge drivers' outputs are low, so it never overlaps the switch that breaks. At the make it overlaps the new switch by about three gate delays, joining a capacitor at V_hi to the 19 pF reservoir, which has dipped by about 1 mV by then, so the estimated loss is below 0.01 %.
      - pvt at every corner (exists). The edge bench above (not built yet).
+
+Change: the amplifiers sense a tap on R1
+----------------------------------------
+
+Both amplifiers of the current generator compare their drain with a tap named sense, three quarters up R1 from g1, instead of with g1. d1 and d3 then sit 0.75·V_R1 above g1, which gives M3's top device 88 mV over its saturation voltage at ff, 85 C, code 64 (it had -19 mV with d3 at g1), and M1 and M3 keep equal drain voltages. The change was made while the current generator was rebuilt and was reviewed by reading afterwards, with the specification and the changed plan only. The review found the faults below. The figures in the last column come from block DC runs outside the benches on the current generator's branch, unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, status
+   * - S1
+     - The diode amplifier's output-side input device has its gate on sense and its drain on g1, 0.75·V_R1 lower. At ff, 85 C, 1.32 V, code 127 that is 109 mV against a threshold near 0.13 V, so a weakly inverted pair leaves saturation, d1 settles below sense, and d1 − d3 can drift by tens of mV from 27 to 85 C, about 0.65 % of f.
+     - erodes trimmed_pvt
+     - Open. The margin of every amplifier device over its saturation voltage and d1 − d3 are to be measured by block DC at ff and ss, 85 C, at codes 0 and 127, and the pair strongly inverted or the amplifier made symmetrical if they fall short.
+     - pvt at every corner (exists). The block DC check of d1 − d3 (not built yet).
+   * - S2
+     - The mirror's drain-source voltage loses 0.75·V_R1, 66 to 108 mV, which by the review's estimate leaves 142 to 184 mV against the plan's 250 mV at 1.08 V.
+     - the mirror bound of the plan
+     - None needed on this design: block DC gave 511 mV at ss, -20 C, 466 mV at ss, 85 C, 1.08 V, code 64, and 419 mV at code 127.
+     - Block DC at ss, -20 C and ss, 85 C, 1.08 V (run outside the benches, not a bench yet).
+   * - S3
+     - The plan's budget row still says that the mirror amplifier senses d3 against g1. Built to that text, M3 would be in triode at ff, 85 C.
+     - M3's bound
+     - The cells and the README describe the tap. The plan's row is to be corrected in its next revision.
+     - Reading of cells/cgen.spice (done).
+   * - S4
+     - A break at g3 sits on a current source that no loop passes through, and would read a return ratio near zero.
+     - pm_diode_loop
+     - The stability bench cuts the diode loop at the amplifier's output pin on g1 only, and fails on a return ratio that is not positive or has no crossing.
+     - stability at every corner (exists).
+   * - S5
+     - The amplifiers' reference input now sees sense through 86 kohm to g1 and 29 kohm to g3, a path with a pole near 433 kHz, up to 24 degrees of lag near the diode loop's crossing.
+     - pm_diode_loop
+     - 1 pF of MIM from sense to g1. The diode loop keeps 72 to 81 degrees at the three corners.
+     - stability at every corner (exists).
+   * - S6
+     - The diode amplifier supplies I_snk − I_src at g1, up to ±0.15 uA, which needs an input offset of up to 21 mV with a 0.5 uA tail, so d1 and d3 differ by that much.
+     - erodes trimmed_pvt and code_margin
+     - The amplifier's tail is 2 uA with about 28 uS per side, and the sink stays within 0.976 to 1.076 of the source at every code and corner, so the offset is about 3 mV at most.
+     - trimstep prints the sink against the source (block DC, run outside the bench). pvt at every corner (exists).
