@@ -295,4 +295,4 @@ Both amplifiers of the current generator compare their drain with a tap named se
      - The diode amplifier supplies I_snk − I_src at g1, up to ±0.15 uA, which needs an input offset of up to 21 mV with a 0.5 uA tail, so d1 and d3 differ by that much.
      - erodes trimmed_pvt and code_margin
      - The amplifier's tail is 2 uA with about 28 uS per side, and the sink stays within 0.976 to 1.076 of the source at every code and corner, so the offset is about 3 mV at most.
-     - trimstep prints the sink against the source (block DC, run outside the bench). pvt at every corner (exists).
+     - The sink against the source over all codes at the three corners (block DC outside the benches, done once). pvt at every corner (exists).
