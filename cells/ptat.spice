@@ -310,7 +310,7 @@ xpk pk gp spk vdd sg13_lv_pmos w=10u l=4u  ; ptat unit switched in as a diode du
 xskn sk su vss vss sg13_lv_nmos w=0.3u l=1u
 xskp sk su vdd vdd sg13_lv_pmos w=0.3u l=1u
 xpks pk sk gp vdd sg13_lv_pmos w=0.3u l=1u  ; long, because a short switch leaked 1 nA into gp at ff, 85 c
-xeq va su vb vss sg13_lv_nmos w=1u l=0.5u  ; shorts va and vb during the kick, so the amplifier sees no false error
+xeq va su vb vss sg13_lv_nmos w=1u l=4u  ; shorts va and vb during the kick; l 4u, because a 0.5 um switch stopped the npn on "timestep too small" as it let go
 
 * start-up of the vbe loop
 xzsp zs gz vdd vdd sg13_lv_pmos w=0.5u l=8u  ; copy of i_z against a copy of i_p decides the gz kick

@@ -130,3 +130,8 @@ Fault planted in the loops
 --------------------------
 
 The first planted fault left out the diode loop's 4.5 pF capacitor. The diode loop then oscillated, the stability bench's settling transients slowed down and the run timed out at 10 minutes at ss, -20 C, and the PTAT loop's operating point, taken from the end of that transient, read no loop. A run that does not finish is no catch, so the planted fault is now a slip that leaves the loops stable: the nulling resistor in series with the mirror loop's Miller capacitor is left out. The stability bench was given 20 minutes, because the clean run came close to 10 minutes at ss while other simulations shared the machine.
+
+Simulator stops in the PTAT cell's start-up
+-------------------------------------------
+
+One mismatch sample at ss (seed 2) and two samples of the budget run at typical stopped with "timestep too small" at the first 1-side npn13G2, 3.8 to 4.7 us after enable, as the switch that shorts va and vb during the kick let go (local `signoff run` on commit b132253 and `make budget`). With the switch lengthened from 0.5 to 4 um all three decks ran through.
