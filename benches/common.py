@@ -215,13 +215,13 @@ write {name}.raw all
 
 
 def settled_bias(corner, folder, name, code, header=None, stop_us=80):
-    """Initial conditions for the whole circuit from the bias blocks' start-up at a code, and v_hi."""
+    """A guide for the whole circuit's operating point from the bias blocks' start-up at a code, and v_hi."""
     deck = SETTLE.format(header=header or corner.header, cells=corner.netlist, bias=bias(enable=True),
                          trim=trim_sources(code), stop=stop_us, name=name)
     run(deck, folder, name)
     path = Path(folder) / f"{name}.raw"
     high = float(raw.read(path)["v_hi"].real[-1])
-    return nodeset(path, inside=SHARED, prefix="xdut.", card="ic", outside=LOGIC), high
+    return nodeset(path, inside=SHARED, prefix="xdut.", outside=LOGIC), high
 
 
 def cosim_text():

@@ -1,9 +1,11 @@
 """Whole circuit from a warm start: bias at its operating point, en high, capacitors at v_hi.
 
 With the sequencer in the loop and no guide, the DC solver failed at ss, -20 C, 1.08 V, where
-the bipolar model's temperature limiting received NaN. The bias nodes are therefore held, for
-the operating point only, at their voltages at the end of a start-up transient of the bias
-blocks alone. uic is not used, because the kit's OSDI devices ignore it. d_cosim holds the
+the bipolar model's temperature limiting received NaN. The operating point is therefore guided
+by .nodeset to the bias nodes' voltages at the end of a start-up transient of the bias blocks
+alone. Holding them there with .ic gave a state that was no solution of the whole circuit, and
+the slow PTAT loop then drifted by up to 6 % in the run. uic is not used, because the kit's OSDI
+devices ignore it. d_cosim holds the
 sequencer's outputs low at time zero and sends Icarus's reset values 100 ps later. The preset
 makes the analog side agree with that reset: both capacitors at the settled v_hi, tdelay's
 stages at phi high, and bias_good's latch cleared so that Icarus is reset at time zero and
