@@ -135,3 +135,8 @@ Simulator stops in the PTAT cell's start-up
 -------------------------------------------
 
 One mismatch sample at ss (seed 2) and two samples of the budget run at typical stopped with "timestep too small" at the first 1-side npn13G2, 3.8 to 4.7 us after enable, as the switch that shorts va and vb during the kick let go (local `signoff run` on commit b132253 and `make budget`). With the switch lengthened from 0.5 to 4 um all three decks ran through.
+
+Warm start off its solution
+---------------------------
+
+In the local `signoff run` on commit b132253 one warm run of the trim search at ss (code 60, 27 C, 1.2 V) drifted: its discharge current rose by 5.9 % in 8 us, while every other warm run moved by 0.05 % or less. The PTAT loop's gp fell by 7 mV from its start, and I_src with it. The whole circuit's operating point had been computed with the bias nodes held by .ic at the end of the bias blocks' own start-up, and that held state gave a discharge current 4.6 % below the whole circuit's own solution, from which the PTAT loop, with its low gain and 46 kHz crossing, recovered only slowly. The bias nodes now guide the operating point through .nodeset, and the same deck drifted by 0.03 %. The DC solver reported failed gmin stepping there and then converged by source stepping.
