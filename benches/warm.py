@@ -2,10 +2,11 @@
 
 With the sequencer in the loop and no guide, the DC solver failed at ss, -20 C, 1.08 V, where
 the bipolar model's temperature limiting received NaN. The operating point is therefore guided
-by .nodeset to the bias nodes' voltages at the end of a start-up transient of the bias blocks
-alone. Holding them there with .ic gave a state that was no solution of the whole circuit, and
-the slow PTAT loop then drifted by up to 6 % in the run. uic is not used, because the kit's OSDI
-devices ignore it. d_cosim holds the
+by the bias nodes' voltages at the end of a start-up transient of the bias blocks alone: the
+current generator and the thresholds are held there by .ic, and the PTAT cell is guided by
+.nodeset. With the PTAT cell held too, the slow PTAT loop started off its solution and drifted by
+up to 6 % in the run; with every node only guided, the solver found a state 3.5 % off in f at
+ss, code 60. uic is not used, because the kit's OSDI devices ignore it. d_cosim holds the
 sequencer's outputs low at time zero and sends Icarus's reset values 100 ps later. The preset
 makes the analog side agree with that reset: both capacitors at the settled v_hi, tdelay's
 stages at phi high, and bias_good's latch cleared so that Icarus is reset at time zero and
