@@ -56,34 +56,36 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures below come from one local `signoff run signoff/lasosc.toml` on commit 95fd25f (2026-12-22), all from transistor-level schematics with estimated wire loads; none is extracted. The values that its benches could not measure there are given from the runs named beside them. Limits are the specification's. The pending list holds every row that is not met, with its reason.
+The figures below come from one local `signoff run signoff/lasosc.toml` on commit b132253 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run was stopped before its fault check and its last start-up decks had finished. Where a figure comes from another run, the run is named beside it. Limits are the specification's. The pending list holds every row that is not met, with its reason.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 0.971 | | | met |
-| function_corners | 0.75 to 1.25 MHz | 0.971 | 0.950 | 0.940 | met |
-| trimmed_typical, error at the trimmed code | ±0.5 % | 0.018 (code 72) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | 1.55 | 2.82 | 2.57 | met (`.ci/run` on 1921901) |
-| trim_step, block DC / whole circuit | 0.8 % | 0.43 / 0.43 | 0.45 / 0.46 (`signoff sim`, after rshunt) | 0.62 / 0.56 (code 63 to 64) | met |
-| code_margin, needed code | 13 to 114 | -45.0 to 119.7 | 5.9 to 120.0 | -32.2 to 116.3 | open |
-| wake_pairs | 2 % | 0.62 | 0.02 | 3.21 | open at ff |
-| supply_current | 50 uA | 39.3 | | | met |
-| cap_headroom | 150 mV | | 349 | | met |
-| pm_mirror_loop | 60 deg | | 65.6 | | met |
-| pm_diode_loop | 60 deg | | 76.1 | | met |
-| pm_ptat_loop (two loops) | 60 deg | 71 | 70 | 69.6, 72.1 | met (ff from `signoff sim`) |
-| pm_vhi_loop (with and without a capacitor) | 60 deg | 63 to 67 | 65 to 68 | 62.2, 65.6 | met (ff from `signoff sim`) |
-| start_cgen, enable / ramp | 10 us | 15.6 / 3.8 | 8.9 / 6.8 | 24.4 / 20.4 | open |
-| start_ptat, enable / ramp | 10 us | 8.1 / 0.3 | 7.2 / 2.4 | 7.1 / 0.7 | met |
+| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.018 | | | met |
+| function_corners | 0.75 to 1.25 MHz | 1.018 | 1.085 | 1.075 | met |
+| trimmed_typical, error at the trimmed code | ±0.5 % | 0.200 (code 56) | | | met on transistors, the model is not built |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | 1.60 | no value (see below) | 2.12 | met at tt and ff |
+| code_margin, needed code over 40 samples | 13 to 114 | 28.6 to 53.5 | 119 of 120 samples at the three corners lie in 28.4 to 55.3 | | met where measured (see below) |
+| trim_step, block DC / whole circuit | 0.8 % | 0.45 / 0.46 | 0.50 / 0.52 (separate warm runs, see below) | 0.41 / 0.40 | met |
+| wake_pairs | 2 % | 13.6 | 74.5 | 27.9 | open |
+| supply_current | 50 uA | 42.7 | | | met |
+| cap_headroom | 150 mV | | 322 | | met |
+| pm_mirror_loop, and the project's row at tt and ff | 60 deg | 66.9 | 72.0 | 62.7 | met |
+| pm_diode_loop, and the project's row at tt and ff | 60 deg | 69.2 | 71.5 | 79.5 | met |
+| pm_ptat_loop (PTAT and VBE/R loops) | 60 deg | 67.3, 61.6 | 68.7, 62.7 | 66.4, 62.0 | met |
+| pm_vhi_loop (with and without a capacitor) | 60 deg | 63.5, 66.7 | 65.2, 68.1 | 62.7, 65.9 | met |
+| start_cgen, after enable | 10 us | 31.7 | 42.5 | 29.0 | open |
+| start_ptat, after enable | 10 us | 17.8 | 39.1 | 21.6 | open |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
-| wake_after_start (project's own), enable / ramp | 15 us | 15.4 / 1.0 | 16.9 / 3.9 | 12.8 / 3.5 | open |
+| wake_after_start (project's own), after enable | 15 us | 22.1 | 33.3 | 17.3 | open |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 
-In that run the pvt bench stopped on the bipolar model ("timestep too small") at one grid point at tt (-20 C, 1.32 V) and one at ss (85 C, 1.08 V), and the whole-circuit part of trimstep stopped the same way at ss. Every simulation now runs with rshunt = 1e12 (1 pA per volt at each node). With it the tt grid point's deck ran through alone, and `signoff sim` of trimstep at ss gave the figure in the table. The stability figures at tt come from `signoff sim` of stability on the same day. The stretch goal of ±1.5 % over temperature and supply is not met (1.55 % at tt, 2.82 % at ss, 2.57 % at ff). At ff the current generator has a limit cycle in three of 40 mismatch samples, and its diode loop cannot be judged by a Bode reading there (see doc/failures.rst), so code_margin has no value at ff and the run does not reach SIGNOFF OPEN yet.
+Three runs of that signoff run gave no value, and each was mended and checked alone afterwards. One mismatch sample at ss and the whole-circuit part of trimstep at ss stopped on "timestep too small" at the PTAT cell's 1-side npn13G2 as the switch that shorts va and vb at start-up let go. With that switch lengthened, the same mismatch deck ran through, and separate warm runs at ss, -20 C, 1.08 V gave 0.7390 and 0.7428 MHz at codes 1 and 2, a step of 0.52 %. One warm run of pvt's trim search at ss (code 60) drifted by 5.9 %, because its operating point had been held off the whole circuit's solution. With the new warm start it gave 1.0000 MHz, between codes 59 and 61 of the same search. The supply-ramp decks of bias_start stopped on "timestep too small" at tt (the same npn, before the fix) and at ff (a comparator node), so the start-up figures above are the enable step's. The stretch goal of ±1.5 % over temperature and supply is not met (1.60 % at tt, 2.12 % at ff).
 
-The first whole-circuit deck, osc at tt_27C_1v20 for 41 us, took 184 s on one thread when run alone with `signoff sim` (4.5 s per simulated microsecond, against the plan's 5 s). In the full run above, with eight ngspice processes on eight cores, the same deck took 233 s (5.7 s per microsecond).
+The bias blocks settle too slowly after the PTAT cell was matched: its VBE/R branch, which feeds I_th and the v_hi buffer's bias, starts last, so the swing reaches its final value about 25 us after enable at typical (plot below), and the wake gate passes pairs that are still far from the final frequency. The mismatch budget by contributor is in doc/mismatch.rst.
 
-The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The weights solve 2·p1 − p2 = α and 2·p1² − p2² = α: p1 = 1.05 and p2 = −0.10 for 2.19, and p1 = 1 and p2 = 0 for 2.0. The first cut uses p1 = 1 and p2 = 0, a purely PTAT V_R1 and a constant swing, and the pvt figures above show what that leaves.
+The first whole-circuit deck, osc at tt_27C_1v20 for 41 us, took 184 s on one thread when run alone with `signoff sim` on commit 95fd25f (4.5 s per simulated microsecond, against the plan's 5 s).
+
+The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The weights solve 2·p1 − p2 = α and 2·p1² − p2² = α: p1 = 1.05 and p2 = −0.10 for 2.19, and p1 = 1 and p2 = 0 for 2.0. The design uses p1 = 1 and p2 = 0, a purely PTAT V_R1 and a constant swing, and the pvt figures above show what that leaves.
 
 ![osc at typical](doc/osc_tt.png)
 
@@ -98,7 +100,7 @@ make sim     # typical oscillator at code 64: frequency and current, plot in bui
 make test    # unit tests of the Python code and the sequencer build
 ```
 
-`make tables` writes the gm/ID tables and the mobility fit into build/tables. `make signoff` runs `signoff run signoff/lasosc.toml`.
+`make tables` writes the gm/ID tables and the mobility fit into build/tables. `make budget` splits the mismatch spread of f by contributor (doc/mismatch.rst). `make signoff` runs `signoff run signoff/lasosc.toml`.
 
 signoff is a required tool. It runs every bench at its corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which .ci/run prints.
 
