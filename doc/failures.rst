@@ -109,7 +109,7 @@ The matched PTAT cell settles too slowly. In block transients its source current
 2. A smaller capacitor on gp and two to four times the VBE amplifier's tail brought the loops' crossings to 50 to 230 kHz, but the settling stayed at 20 to 35 us, and above about 90 kHz the VBE loop's margin fell to 25 to 56 degrees, probably through the pole at vz (R_Z is 2.16 Mohm). A series resistor on the gz capacitor and a Miller capacitor from gz to vz did not restore it.
 3. Switching x1 onto gp during the kick cut the PTAT loop's margin to 44 degrees, kick sinks on x1 and x2 made the settling worse (29 to 39 us), and four feeders for pnf gave no gain.
 
-The causes found are these. The amplifiers' load nodes start at vdd and only half a tail pulls them down. The kick on gz is released at about half of I_Z, after which gz slews at about 10 mV/us. The NMOS diode pnf carries about 1700 um2 of gate fed by one unit current, a time constant of about 3 us. The kick drives I_P to 1.7 to 2.3 times its final value, which pins vz low through the I_P copy. The next attempt must shorten the pnf node, either by fewer and smaller sink copies or by feeding the diode with more current, and release the kicks on a tighter comparison.
+The causes found are these. The amplifiers' load nodes start at vdd and only half a tail pulls them down. The kick on gz is released at about half of I_Z, after which gz slews at about 10 mV/us. The NMOS diode pnf carries about 1700 um2 of gate fed by one unit current, a time constant of about 3 us. The kick drives I_P to 1.7 to 2.3 times its final value, which pins vz low through the I_P copy. In osc at typical the v_hi buffer stays off until about 11 us after enable and the swing reaches its final value near 25 us, because I_th and the buffer's bias are copies from gz, whose branch starts last (plot in the README). The next attempt must shorten the pnf node, either by fewer and smaller sink copies or by feeding the diode with more current, and release the kicks on a tighter comparison.
 
 Current generator loops, rebuilt
 --------------------------------
