@@ -219,7 +219,7 @@ ota_diode holds d1 equal to g1 by driving g1, the lower end of R1, instead of g3
    * - C5
      - The core's PMOS drains sit at the 1-side VBE (0.66 to 0.48 V from -20 to 85 C) while the copy into g3 sits near 0.5 to 0.65 V, so channel-length modulation moves f by about ±0.25 % over temperature.
      - erodes trimmed_pvt
-     - The drain of the copy is made to follow the core's (see the PTAT cell), and the weights are fitted on the PTAT cell and the current generator together.
+     - Open. The copy's drain does not follow the core's yet. The weights are to be fitted on the PTAT cell and the current generator together, which takes the linear part, or the core and the copy cascoded.
      - pvt at every corner (exists).
    * - C6
      - The plan still listed an R1 bias source and sink inside cgen and never stated I_R1, so the LSB and the leakage shares could not be budgeted.
