@@ -134,9 +134,15 @@ The first planted fault left out the diode loop's 4.5 pF capacitor. The diode lo
 Simulator stops in the PTAT cell's start-up
 -------------------------------------------
 
-One mismatch sample at ss (seed 2) and two samples of the budget run at typical stopped with "timestep too small" at the first 1-side npn13G2, 3.8 to 4.7 us after enable, as the switch that shorts va and vb during the kick let go (local `signoff run` on commit b132253 and `make budget`). With the switch lengthened from 0.5 to 4 um all three decks ran through.
+One mismatch sample at ss (seed 2) and two samples of the budget run at typical stopped with "timestep too small" at the first 1-side npn13G2, 3.8 to 4.7 us after enable, as the switch that shorts va and vb during the kick let go (local `signoff run` on commit b132253 and `make budget`). With the switch lengthened from 0.5 to 4 um all three decks ran through, and so did the supply ramp of bias_start at typical, which had stopped at the same device. In the next `.ci/run` on a clean clone (commit 0a9a59c) three other mismatch samples stopped the same way, 4.3 to 4.8 us after enable (ss seeds 8 and 25, ff seed 39), so the longer switch moved the stop rather than removing it. The kit's note that npn13G2 stalls at zero current fits: the core passes through near-zero collector current while the kick and the va-vb short let go. code_margin stays open with that reason. A trickle of a few nA into both sides of the core, which leaves the ratio of their currents alone, let the first failing deck run through in a test outside the benches and is the next attempt.
 
 Warm start off its solution
 ---------------------------
 
-In the local `signoff run` on commit b132253 one warm run of the trim search at ss (code 60, 27 C, 1.2 V) drifted: its discharge current rose by 5.9 % in 8 us, while every other warm run moved by 0.05 % or less. The PTAT loop's gp fell by 7 mV from its start, and I_src with it. The whole circuit's operating point had been computed with the bias nodes held by .ic at the end of the bias blocks' own start-up, and that held state gave a discharge current 4.6 % below the whole circuit's own solution, from which the PTAT loop, with its low gain and 46 kHz crossing, recovered only slowly. The bias nodes now guide the operating point through .nodeset, and the same deck drifted by 0.03 %. The DC solver reported failed gmin stepping there and then converged by source stepping.
+In the local `signoff run` on commit b132253 one warm run of the trim search at ss (code 60, 27 C, 1.2 V) drifted: its discharge current rose by 5.9 % in 8 us, while every other warm run moved by 0.05 % or less. The PTAT loop's gp fell by 7 mV from its start, and I_src with it. The whole circuit's operating point had been computed with the bias nodes held by .ic at the end of the bias blocks' own start-up, and that held state gave a discharge current 4.6 % below the whole circuit's own solution, from which the PTAT loop, with its low gain and 46 kHz crossing, recovered only slowly. Three ways of starting were then tried on that deck and on others:
+
+1. Every bias node guided by .nodeset: the deck at ss, code 60 drifted by 0.03 %, but its frequency was 3.5 % above codes 59 and 61 of the same search, so the solver had found another state, and a deck at ss, -20 C, 1.08 V did not finish its operating point in 6 minutes.
+2. The current generator and the thresholds held by .ic and the PTAT cell guided by .nodeset: ss, code 60 gave 1.0000 MHz, between its neighbours, and the decks at -20 C and 85 C ran. In the next `.ci/run` on a clean clone (commit 0a9a59c), though, a warm run of ff's trim search (code 31) drifted by 3.6 %, where the first way had given 0.01 %.
+3. Every bias node held by .ic, the first way, drifts at ss, code 60.
+
+Each way leaves one deck whose PTAT loop starts off its solution, which its low gain and 46 kHz crossing then take tens of microseconds to correct. trimmed_pvt stays open with that reason. The cure is in the PTAT cell (more loop gain and a faster VBE/R branch), not in the bench.
