@@ -142,7 +142,7 @@ Warm start off its solution
 In the local `signoff run` on commit b132253 one warm run of the trim search at ss (code 60, 27 C, 1.2 V) drifted: its discharge current rose by 5.9 % in 8 us, while every other warm run moved by 0.05 % or less. The PTAT loop's gp fell by 7 mV from its start, and I_src with it. The whole circuit's operating point had been computed with the bias nodes held by .ic at the end of the bias blocks' own start-up, and that held state gave a discharge current 4.6 % below the whole circuit's own solution, from which the PTAT loop, with its low gain and 46 kHz crossing, recovered only slowly. Three ways of starting were then tried on that deck and on others:
 
 1. Every bias node guided by .nodeset: the deck at ss, code 60 drifted by 0.03 %, but its frequency was 3.5 % above codes 59 and 61 of the same search, so the solver had found another state, and a deck at ss, -20 C, 1.08 V did not finish its operating point in 6 minutes.
-2. The current generator and the thresholds held by .ic and the PTAT cell guided by .nodeset: ss, code 60 gave 1.0000 MHz, between its neighbours, and the decks at -20 C and 85 C ran. In the next `.ci/run` on a clean clone (commit 0a9a59c), though, a warm run of ff's trim search (code 31) drifted by 3.6 %, where the first way had given 0.01 %.
-3. Every bias node held by .ic, the first way, drifts at ss, code 60.
+2. The current generator and the thresholds held by .ic and the PTAT cell guided by .nodeset: ss, code 60 gave 1.0000 MHz, between its neighbours, and the decks at -20 C and 85 C ran. In the next `.ci/run` on a clean clone (commit 0a9a59c), though, a warm run of ff's trim search (code 31) drifted by 3.6 %, where holding every node had given 0.01 %.
+3. Every bias node held by .ic, as before, drifts at ss, code 60.
 
 Each way leaves one deck whose PTAT loop starts off its solution, which its low gain and 46 kHz crossing then take tens of microseconds to correct. trimmed_pvt stays open with that reason. The cure is in the PTAT cell (more loop gain and a faster VBE/R branch), not in the bench.
