@@ -146,3 +146,8 @@ In the local `signoff run` on commit b132253 one warm run of the trim search at 
 3. Every bias node held by .ic, as before, drifts at ss, code 60.
 
 Each way leaves one deck whose PTAT loop starts off its solution, which its low gain and 46 kHz crossing then take tens of microseconds to correct. trimmed_pvt stays open with that reason. The cure is in the PTAT cell (more loop gain and a faster VBE/R branch), not in the bench.
+
+Comparator node in the whole-circuit decks
+------------------------------------------
+
+Whole-circuit transients stop now and then with "timestep too small" at the comparator's node o3, the high-impedance node of its third stage that the output inverters and the hysteresis switches feed back on: the supply ramp of bias_start at ff in the local `signoff run` on commit b132253, and the osc deck at tt at 23.9 us in `.ci/run` on a clean clone of commit 0a9a59c, where the PTAT cell's start-up, and so the moment of the first events, had changed. osc at tt ran through before that change. The rows that osc judges at tt are listed as open with that reason. The comparator's regenerative third stage is the next block to examine; no convergence option was added.
