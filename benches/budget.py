@@ -70,8 +70,7 @@ def masked(text, keep):
     return "\n".join(out) + "\n"
 
 
-def header(process, seed):
-    config = tomllib.loads((ROOT / "signoff/lasosc.toml").read_text())
+def header(process, seed, options):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     corner = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
     lines = [f"* mismatch budget, {process}, sample {seed}",
@@ -81,16 +80,15 @@ def header(process, seed):
              f".lib {models}/cornerCAP.lib cap_{corner}_mismatch",
              f".lib {models}/cornerHBT.lib hbt_{corner}_mismatch",
              f".lib {models}/cornerDIO.lib dio_{process}",
-             f".option seed={seed} {config['spice']['options']}",
+             f".option seed={seed} {options}",
              ".temp 27",
              ".param vdd=1.2"]
     return "\n".join(lines) + "\n"
 
 
-def sample(process, group, seed, folder):
-    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+def sample(process, group, seed, folder, text, options):
     keep = set(GROUPS) if group == "all" else {group}
-    corner = SimpleNamespace(header=header(process, seed), netlist=masked(text, keep),
+    corner = SimpleNamespace(header=header(process, seed, options), netlist=masked(text, keep),
                              folder=folder / group / f"sample_{seed}")
 
     # a sample that fails is counted and named in the table, never dropped silently
@@ -110,10 +108,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = (ROOT / args.out).resolve()
 
+    text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+    options = tomllib.loads((ROOT / "signoff/lasosc.toml").read_text())["spice"]["options"]
+
     names = ["all"] + list(GROUPS)
     jobs = [(group, seed) for group in names for seed in range(1, args.samples + 1)]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: sample(args.process, *job, folder), jobs))
+        results = list(pool.map(lambda job: sample(args.process, *job, folder, text, options), jobs))
     table = dict(zip(jobs, results))
 
     print(f"# {args.process}, 27 C, 1.2 V, code 64, seeds 1 to {args.samples}, f from the frequency equation")
