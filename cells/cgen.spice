@@ -33,10 +33,10 @@ xddpd i5 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * start-up: pulls gp down while a quarter of i_dis is below an eighth of i_z
 xsc sc gp vdd vdd sg13_lv_pmos w=4.25u l=12u     ; a quarter of i_dis
 xsr sc i_z vss vss sg13_lv_nmos w=0.5u l=4u      ; one i_z diode unit, an eighth of i_z
-xkn1 kick sc vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkn1 kick sc vss vss sg13_lv_nmos w=0.3u l=4u  ; long, so that the kick's edge takes about 100 ns: sharp start-up edges stopped the PTAT cell's npn on "timestep too small"
 xkn2 kick enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkp1 kp1 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xkp2 kick sc kp1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xkp2 kick sc kp1 vdd sg13_lv_pmos w=0.6u l=4u
 xsw gp kick vss vss sg13_lv_nmos w=0.3u l=4u      ; about 10 uA kick at full gate drive
 
 * bias_good: copy of i_dis against half of i_z
