@@ -3,16 +3,20 @@
 import numpy as np
 
 from benches import warm
-from benches.common import BenchError, Corner, fail, run
+from benches.common import BenchError, Corner, fail, nodeset, run
 
 CODES = range(128)
+
+# the PTAT cell settles within 1 % in about 13 us at ss, -20 C
+SETTLE_US = 40
 
 # The PTAT cell alone is swept, with g1 and g3 held near their operating points and its
 # other outputs on diode loads, because the current generator's loops made the DC solver fail
 # at the step from code 63 to 64. The code is one swept voltage decoded into the seven pins,
-# so that each point starts from the solution at the code before it.
-DECK = """trim current at every code
-{header}
+# so that each point starts from the solution at the code before it. The first point is guided
+# by the end of the same cell's start-up transient at code 0, because the DC solver alone failed
+# to find the running state at ss, -20 C.
+CIRCUIT = """{header}
 {cells}
 xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp ptat
 vg1 g1 0 0.5
@@ -23,10 +27,25 @@ xlcgen ib_cgen ib_cgen 0 0 sg13_lv_nmos w=2u l=4u
 xlthr ib_thr ib_thr 0 0 sg13_lv_nmos w=2u l=4u
 xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u
 vdd vdd 0 {{vdd}}
-ven enx 0 {{vdd}}
+ven enx 0 {enable}
 ren enx en 1k
 vcode code 0 0
 {pins}
+"""
+
+SETTLE = """start-up of the PTAT cell at code 0
+{circuit}
+.tran 100n {stop}u
+.control
+run
+write codes_settle.raw all
+.endc
+.end
+"""
+
+DECK = """trim current at every code
+{circuit}
+{guide}
 .dc vcode 0 127 1
 .control
 save i(vg3)
@@ -49,7 +68,12 @@ def pins():
 def main():
     corner = Corner()
     corner.conditions(codes="0 to 127 in block DC, whole circuit at the largest step")
-    deck = DECK.format(header=corner.header, cells=corner.netlist, pins=pins())
+    fields = dict(header=corner.header, cells=corner.netlist, pins=pins())
+    settle = SETTLE.format(circuit=CIRCUIT.format(enable="pwl(0 0 1u 0 1.001u {vdd})", **fields),
+                           stop=SETTLE_US)
+    run(settle, corner.folder, "codes_settle")
+    guide = nodeset(corner.folder / "codes_settle.raw", inside=["xptat"])
+    deck = DECK.format(circuit=CIRCUIT.format(enable="{vdd}", **fields), guide=guide)
     run(deck, corner.folder, "codes")
     data = np.loadtxt(corner.folder / "codes.txt", ndmin=2)
     if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES):
