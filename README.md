@@ -56,42 +56,42 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 50116f1 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF FAIL: six rows have runs that gave no value (the reasons are below and in the pending list). Limits are the specification's. The pending list holds every row that is not met, with its reason.
+The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run was stopped before its end: one whole-circuit warm run of pvt at tt (-20 C, 1.2 V, code 62) had crawled for 36 minutes, and the session ended before pvt's limit of 90 minutes. Every other bench had finished; several gave no value (below and in the pending list), so the run could only have ended SIGNOFF FAIL. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0405 | | | met |
-| function_corners | 0.75 to 1.25 MHz | 1.0405 | no value (osc stopped) | 1.0554 | open |
-| trimmed_typical, error at the trimmed code | ±0.5 % | 0.077 (code 54) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | no value (warm start drifted) | no value | no value | open |
-| code_margin, needed code over 40 samples | 13 to 114 | 26.4 to 54.3 (39 samples) | 26.5 to 56.2 | 27.0 to 52.4 | 119 of 120 samples inside, one stopped |
-| trim_step, block DC / whole circuit | 0.8 % | 0.447 / 0.461 | no value (block DC failed) | 3.07 (one DC point off) / no value | open |
-| wake_pairs | 2 % | 0.11 | no value (osc stopped) | 0.39 | met at tt and ff |
-| supply_current | 50 uA | 43.6 | | | met |
-| cap_headroom | 150 mV | | no value (osc stopped) | | open |
-| pm_mirror_loop, and the project's row at tt and ff | 60 deg | 67.6 | 72.6 | 63.5 | met |
-| pm_diode_loop, and the project's row at tt and ff | 60 deg | 69.0 | 71.2 | 79.6 | met |
-| pm_ptat_loop (PTAT and VBE/R loops) | 60 deg | 64.1, 65.0 | 67.9, 64.5 | 61.9, 65.6 | met |
-| pm_vhi_loop (with and without a capacitor) | 60 deg | 63.6, 66.7 | 65.2, 68.1 | 62.7, 65.9 | met |
-| start_cgen, enable step / supply ramp | 10 us | 13.6 / 16.8 | 16.5 / 16.9 | 11.7 / 17.9 | open |
-| start_ptat, enable step / supply ramp | 10 us | 7.1 / 7.2 | 12.6 / 10.3 | 6.9 / 2.5 | met at tt and ff |
+| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0081 | | | met |
+| function_corners | 0.75 to 1.25 MHz | 1.0081 | 0.9670 | 1.0295 | met |
+| trimmed_typical, error at the trimmed code | ±0.5 % | 0.019 (code 62) | | | met on transistors, the model is not built |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | not finished | no value (a warm run's operating point failed) | no value (a warm start drifted by 3.3 %) | open |
+| code_margin, needed code over 40 samples | 13 to 114 | 33.3 to 66.4 | 34.1 to 69.6 | 32.9 to 63.1 (39 samples) | 119 of 120 samples inside, one stopped |
+| trim_step, block DC / whole circuit | 0.8 % | 0.452 / 0.465 | 0.504 / no value (warm start drifted by 6.0 %) | 3.07 (one DC point off) / no value | open |
+| wake_pairs | 2 % | 0.18 | 0.14 | 0.47 | met |
+| supply_current | 50 uA | 42.5 | | | met |
+| cap_headroom | 150 mV | | 342.9 | | met |
+| pm_mirror_loop, and the project's row at tt and ff | 60 deg | 66.6 | 71.5 | 62.6 | met |
+| pm_diode_loop, and the project's row at tt and ff | 60 deg | 69.3 | 71.6 | 79.6 | met |
+| pm_ptat_loop (PTAT and VBE/R loops) | 60 deg | 71.4, 66.4 | 74.6, 65.4 | 69.4, 66.7 | met |
+| pm_vhi_loop (with and without a capacitor) | 60 deg | 63.5, 66.8 | 65.2, 68.2 | 62.6, 65.9 | met |
+| start_cgen, enable step / supply ramp | 10 us | 13.7 / 18.4 | 18.2 / 18.7 | 12.4 / 18.8 | open |
+| start_ptat, enable step / supply ramp | 10 us | 6.8 / 7.1 | 13.0 / 11.3 | 6.2 / 3.8 | met at tt and ff |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
-| wake_after_start (project's own), enable step / supply ramp | 15 us | 15.1 / 18.5 | 20.2 / 18.3 | 12.0 / 17.7 | open |
-| no_reset_in_run (project's own) | 0 | 0 | no value (osc stopped) | 0 | open at ss |
+| wake_after_start (project's own), enable step / supply ramp | 15 us | 15.4 / 20.3 | 21.4 / 20.3 | 12.3 / 18.9 | open |
+| no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 
-The PTAT cell was rebuilt for speed in this round (doc/failures.rst, "PTAT cell, speed-up"): a small bias diode, degenerated matched copies, a weak-inversion amplifier pair with a four-unit tail, a zero on gz and a gz kick built from unit devices. Against the local run on commit b132253 before it, the PTAT cell settles in 7 to 13 us instead of 18 to 39 us, the current generator in 12 to 18 us instead of 29 to 43 us, and the wake gate's worst pair is 0.11 % and 0.39 % off at tt and ff instead of 13.6 % and 27.9 %.
+The PTAT cell was rebuilt for speed in this round (doc/failures.rst, "PTAT cell, speed-up"): a small bias diode, degenerated matched copies, a weak-inversion amplifier pair with a three-unit tail, a zero on gz and a gz kick built from unit devices. Against the local run on commit b132253 before it, the PTAT cell settles in 4 to 13 us instead of 18 to 39 us, the current generator in 12 to 19 us instead of 29 to 43 us, and the wake gate's worst pair is within 0.5 % at every corner instead of 14 to 75 % off. In the earlier `.ci/run` on commit 50116f1 (four-unit tail) the osc deck at ss had stopped on "timestep too small" at the 1-side npn13G2; on 384c8b4 it ran through.
 
-The runs that gave no value: the osc deck at ss stopped at 39.6 us, in steady oscillation, on "timestep too small" at the PTAT cell's 1-side npn13G2; mismatch sample 38 at tt stopped at 10.4 us with the trouble at the PTAT cell's enable node; every pvt corner and trimstep at ff stopped on a warm start whose discharge current drifted by 2.5 to 5.0 %, and trimstep's block DC at ss failed to find an operating point. The last two follow from a second DC solution of the PTAT cell, a few millivolts away in gp, which is described in doc/failures.rst; its cause is not yet found. The stretch goal of ±1.5 % over temperature and supply was not measured.
+The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm start at ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a fault of the PTAT cell found in this round: its DC operating point is not unique (doc/failures.rst, "Two operating points of the PTAT cell"); its cause is not yet found. The stretch goal of ±1.5 % over temperature and supply was not measured.
 
 The mismatch budget by contributor is in doc/mismatch.rst; it was run on the cell before this round's speed-up and not again.
 
 The first whole-circuit deck, osc at tt_27C_1v20 for 41 us, took 184 s on one thread when run alone with `signoff sim` on commit 95fd25f (4.5 s per simulated microsecond, against the plan's 5 s).
 
-The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The weights solve 2·p1 − p2 = α and 2·p1² − p2² = α: p1 = 1.05 and p2 = −0.10 for 2.19, and p1 = 1 and p2 = 0 for 2.0. The design uses p1 = 1 and p2 = 0, a purely PTAT V_R1 and a constant swing, and the pvt figures of the local `signoff run` on commit b132253 (1.60 % at tt, 2.12 % at ff) show what that leaves; the clean-clone run above gave none.
+The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The weights solve 2·p1 − p2 = α and 2·p1² − p2² = α: p1 = 1.05 and p2 = −0.10 for 2.19, and p1 = 1 and p2 = 0 for 2.0. The design uses p1 = 1 and p2 = 0, a purely PTAT V_R1 and a constant swing, and the pvt figures of the local `signoff run` on commit b132253 (1.60 % at tt, 2.12 % at ff) show what that leaves; the clean-clone runs of this round gave none.
 
 ![osc at typical](doc/osc_tt.png)
 
-The plot is the osc bench at tt_27C_1v20 from the same `.ci/run` on commit 50116f1, drawn by `python3 -m lasosc.plot`.
+The plot is the osc bench at tt_27C_1v20 from the same `.ci/run` on commit 384c8b4, drawn by `python3 -m lasosc.plot`.
 
 ## Use
 
