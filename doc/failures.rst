@@ -165,21 +165,21 @@ In the local `signoff run` on commit b132253 one warm run of the trim search at 
 
 Each way leaves one deck whose PTAT loop starts off its solution, which its low gain and 46 kHz crossing then take tens of microseconds to correct. trimmed_pvt stays open with that reason. The cure is in the PTAT cell (more loop gain and a faster VBE/R branch), not in the bench.
 
-Two operating points of the PTAT cell
--------------------------------------
+Two operating points of the PTAT cell from the DC solver
+-------------------------------------------------------
 
-In `.ci/run` on a clean clone of commit 50116f1 every warm start that drifted (pvt at tt, -20 C, code 54 by 5.0 %; ss, code 31 by 4.4 %; ff, code 47 by 3.4 %; trimstep's whole-circuit run at ff, code 0, by 2.5 %) and trimstep's block DC at ff (a step of 3.07 % from code 0 to 1, where every other step was about 0.2 %) point at one fault, found afterwards in that block DC deck at ff: the PTAT cell has two DC solutions a few millivolts apart. The first point of a DC sweep, solved from scratch, gives gp = 0.8317 V; every point reached by continuation from a neighbouring code gives gp = 0.8276 V, with x1, pnm and all the unit sources' nodes shifted together and I_src 1.5 % higher. Both stay put with reltol at 1e-6 and abstol at 1e-15, so neither is a tolerance artefact. All start-up nodes (su, zs, the kicks) are equal in the two. With the va-vb start-up switch left out of the deck the two agree, at 0.8317 V, though that switch carries 3e-17 A in both. With a three-unit tail in place of four the cell's DC solution failed outright, which is how trimstep's block DC failed at ss in the same run. The loop's low return ratio (7 to 11) and an amplifier whose tail is a copy of the very units that load it are the suspects; 
+In `.ci/run` on a clean clone of commit 50116f1 every warm start that drifted (pvt at tt, -20 C, code 54 by 5.0 %; ss, code 31 by 4.4 %; ff, code 47 by 3.4 %; trimstep's whole-circuit run at ff, code 0, by 2.5 %) and trimstep's block DC at ff (a step of 3.07 % from code 0 to 1, where every other step was about 0.2 %) point at one problem, found afterwards in that block DC deck at ff: the DC solver returns two operating points of the PTAT cell a few millivolts apart. The first point of a DC sweep, solved from scratch, gives gp = 0.8317 V; every point reached by continuation from a neighbouring code gives gp = 0.8276 V, with x1, pnm and all the unit sources' nodes shifted together and I_src 1.5 % higher. Both stay put with reltol at 1e-6 and abstol at 1e-15, so they are not a matter of those tolerances. All start-up nodes (su, zs, the kicks) are equal in the two. With the va-vb start-up switch left out of the deck the two agree, at 0.8317 V, though that switch carries 3e-17 A in both. With a three-unit tail in place of four the cell's DC solution failed outright, which is how trimstep's block DC failed at ss in the same run. The loop's low return ratio (7 to 11) and an amplifier whose tail is a copy of the very units that load it were the first suspects.
 
 What was done about it next, on commit 384c8b4:
 
 1. The amplifier's tail went from four units to three against loads of two units a side, so that its common mode has a restoring force (with a tail equal to the loads, a shift of gp moves x1 by the same amount and the output current does not change). x1 then sits about 70 mV above gp, which the loads' degeneration makes a 0.1 % mirror error. The PTAT loop's margin rose to 70.5 degrees at 87 kHz at tt in a block run. In rerun warm decks, pvt at ff, code 47 and at ss, code 31 then held within 0.1 %; pvt at tt, -20 C, 1.2 V, code 54 still drifted by 5.1 %.
 2. trimstep's block DC now starts from the end of the cell's own start-up transient at code 0, because with the three-unit tail the DC solver found no operating point from scratch at any corner (with four it had failed at ss only).
-3. The DC sweep still lands on several solutions at ff: from one start gp is 0.8376, 0.8335 and 0.8335 V at codes 0, 1 and 2; sweeping back from a fresh start gives 0.8328, 0.8348 and 0.8707 V; with the va-vb switch left out, one point even sits near the off state at 1.063 V. The cell's DC has more than one solution at these conditions, which is a circuit fault, not a solver setting.
-4. Holding the PTAT cell's nodes by .ic in the warm start, as the current generator's are, kept three drifting decks of the next clean-clone run within 0.2 %, but the tt, -20 C, 1.2 V deck still drifted by 5.7 %: there the whole circuit moves the cell from the state that the bias blocks alone settled to. That bench change was therefore not made, since it would hide the fault in most decks without removing it.
+3. The DC sweep still lands on several operating points at ff: from one start gp is 0.8376, 0.8335 and 0.8335 V at codes 0, 1 and 2; sweeping back from a fresh start gives 0.8328, 0.8348 and 0.8707 V; with the va-vb switch left out, one point even sits near the off state at 1.063 V. These points are not all equilibria of the cell: with the PTAT loop opened at gp in a block deck at code 64 with the outputs into fixed voltages (the amplifier's output held at the swept gp) the amplifier's output current falls monotonically through a single zero at every corner (gp = 0.677 V at tt, 0.520 V at ss, 0.837 V at ff, and 0.6855 V at tt, -20 C, 1.2 V, where the bias blocks alone settle to 0.6858 V). The DC solver therefore accepts points off the one equilibrium along the loop's weak direction; why it stops there is not yet found.
+4. Holding the PTAT cell's nodes by .ic in the warm start, as the current generator's are, kept three drifting decks of the next clean-clone run within 0.2 %, but the tt, -20 C, 1.2 V deck still drifted by 5.7 %: there the whole circuit moves the cell from the state that the bias blocks alone settled to. That bench change was therefore not made, since it would hide the problem in most decks without explaining it.
 
 In `.ci/run` on a clean clone of commit 384c8b4 the osc deck ran at all three corners, but warm starts still drifted (pvt at ff, code 63, by 3.3 %; trimstep at ss, code 1, by 6.0 %, and at ff, code 0, by 2.6 %), pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, with convergence trouble first reported at the sequencer's bias_good input, and its warm run at tt, -20 C, 1.2 V (code 62) was still crawling after 36 minutes when the run was stopped.
 
-The next step is to find which element gives the cell its extra solutions, by sweeping the loop open at gp in block DC (return ratio and output current against gp) at tt, -20 C and at ff, 85 C.
+The next step is to find why the DC solver accepts those points, starting from the residual currents at an accepted point, and to give the warm starts and trimstep an operating point that is the cell's equilibrium.
 
 
 Comparator node in the whole-circuit decks
