@@ -56,14 +56,14 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run was stopped before its end: one whole-circuit warm run of pvt at tt (-20 C, 1.2 V, code 62) had crawled for 36 minutes, and the session ended before pvt's limit of 90 minutes. Every other bench had finished; several gave no value (below and in the pending list), so the run could only have ended SIGNOFF FAIL. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
+The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 61 minutes on 8 cores (the target is 30): every row that is not met, or that has runs with no value, is on the pending list; the rows with no value are below. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
 | function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0081 | | | met |
 | function_corners | 0.75 to 1.25 MHz | 1.0081 | 0.9670 | 1.0295 | met |
 | trimmed_typical, error at the trimmed code | ±0.5 % | 0.019 (code 62) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | not finished | no value (a warm run's operating point failed) | no value (a warm start drifted by 3.3 %) | open |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | no value (a warm start drifted by 5.0 %) | no value (a warm run's operating point failed) | no value (a warm start drifted by 3.3 %) | open |
 | code_margin, needed code over 40 samples | 13 to 114 | 33.3 to 66.4 | 34.1 to 69.6 | 32.9 to 63.1 (39 samples) | 119 of 120 samples inside, one stopped |
 | trim_step, block DC / whole circuit | 0.8 % | 0.452 / 0.465 | 0.504 / no value (warm start drifted by 6.0 %) | 3.07 (one DC point off) / no value | open |
 | wake_pairs | 2 % | 0.18 | 0.14 | 0.47 | met |
@@ -81,7 +81,7 @@ The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-1
 
 The PTAT cell was rebuilt for speed in this round (doc/failures.rst, "PTAT cell, speed-up"): a small bias diode, degenerated matched copies, a weak-inversion amplifier pair with a three-unit tail, a zero on gz and a gz kick built from unit devices. Against the local run on commit b132253 before it, the PTAT cell settles in 4 to 13 us instead of 18 to 39 us, the current generator in 12 to 19 us instead of 29 to 43 us, and the wake gate's worst pair is within 0.5 % at every corner instead of 14 to 75 % off. In the earlier `.ci/run` on commit 50116f1 (four-unit tail) the osc deck at ss had stopped on "timestep too small" at the 1-side npn13G2; on 384c8b4 it ran through.
 
-The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm start at ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a problem found in this round: the DC solver returns operating points of the PTAT cell a few millivolts off its one equilibrium (doc/failures.rst, "Two operating points of the PTAT cell from the DC solver"); why is not yet found. The stretch goal of ±1.5 % over temperature and supply was not measured.
+The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm starts at tt (-20 C, 1.2 V, code 62, after crawling for more than 36 minutes) and ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a problem found in this round: the DC solver returns operating points of the PTAT cell a few millivolts off its one equilibrium (doc/failures.rst, "Two operating points of the PTAT cell from the DC solver"); why is not yet found. The stretch goal of ±1.5 % over temperature and supply was not measured.
 
 The mismatch budget by contributor is in doc/mismatch.rst; it was run on the cell before this round's speed-up and not again.
 
