@@ -177,7 +177,7 @@ What was done about it next, on commit 384c8b4:
 3. The DC sweep still lands on several operating points at ff: from one start gp is 0.8376, 0.8335 and 0.8335 V at codes 0, 1 and 2; sweeping back from a fresh start gives 0.8328, 0.8348 and 0.8707 V; with the va-vb switch left out, one point even sits near the off state at 1.063 V. These points are not all equilibria of the cell: with the PTAT loop opened at gp in a block deck at code 64 with the outputs into fixed voltages (the amplifier's output held at the swept gp) the amplifier's output current falls monotonically through a single zero at every corner (gp = 0.677 V at tt, 0.520 V at ss, 0.837 V at ff, and 0.6855 V at tt, -20 C, 1.2 V, where the bias blocks alone settle to 0.6858 V). The DC solver therefore accepts points off the one equilibrium along the loop's weak direction; why it stops there is not yet found.
 4. Holding the PTAT cell's nodes by .ic in the warm start, as the current generator's are, kept three drifting decks of the next clean-clone run within 0.2 %, but the tt, -20 C, 1.2 V deck still drifted by 5.7 %: there the whole circuit moves the cell from the state that the bias blocks alone settled to. That bench change was therefore not made, since it would hide the problem in most decks without explaining it.
 
-In `.ci/run` on a clean clone of commit 384c8b4 the osc deck ran at all three corners, but warm starts still drifted (pvt at ff, code 63, by 3.3 %; trimstep at ss, code 1, by 6.0 %, and at ff, code 0, by 2.6 %), pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, with convergence trouble first reported at the sequencer's bias_good input, and its warm run at tt, -20 C, 1.2 V (code 62) crawled for more than 36 minutes and then drifted by 5.0 %. That run ended SIGNOFF OPEN after 61 minutes, every row with no value being on the pending list.
+In `.ci/run` on a clean clone of commit 384c8b4 the osc deck ran at all three corners, but warm starts still drifted (pvt at ff, code 63, by 3.3 %; trimstep at ss, code 1, by 6.0 %, and at ff, code 0, by 2.6 %), pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, with convergence trouble first reported at the sequencer's bias_good input, and its warm run at tt, -20 C, 1.2 V (code 62) crawled for more than 36 minutes and then drifted by 5.0 %. That run ended SIGNOFF OPEN after 61 minutes, with other simulations sharing the machine for part of it, every row with no value being on the pending list.
 
 The next step is to find why the DC solver accepts those points, starting from the residual currents at an accepted point, and to give the warm starts and trimstep an operating point that is the cell's equilibrium.
 

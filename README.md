@@ -56,7 +56,7 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 61 minutes on 8 cores (the target is 30): every row that is not met, or that has runs with no value, is on the pending list; the rows with no value are below. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
+The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 61 minutes on 8 cores, with other simulations sharing the machine for part of it; one warm run of pvt alone crawled for more than 36 minutes (the target for the whole run is 30): every row that is not met, or that has runs with no value, is on the pending list; the rows with no value are below. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
