@@ -178,7 +178,7 @@ xtail1c tail1 pnf vss vss sg13_lv_nmos w=1u l=10u
 xi1a x1 vb tail1 vss sg13_lv_nmos w=28u l=14.3u  ; 400 um2 a side, 0.2 mv sigma; weak inversion puts 0.7 pf on vb, where 6.6x76 um in moderate inversion put 3.6 pf
 xi2a gp va tail1 vss sg13_lv_nmos w=28u l=14.3u  ; matched to xi1a
 xrl1 vdd sl1 vss rppd w=0.5u l=1600u  ; loads are ptat units, so they add 0.13 mv of offset and no systematic offset
-xl1 x1 x1 sl1 vdd sg13_lv_pmos w=20u l=2u  ; two ptat units a side as loads add 0.1 mv of offset; x1 sits about 50 mv above gp, which their degeneration makes a 0.1 % mirror error
+xl1 x1 x1 sl1 vdd sg13_lv_pmos w=20u l=2u  ; two ptat units a side as loads add 0.1 mv of offset; x1 sits about 70 mv above gp, which their degeneration makes a 0.1 % mirror error
 xrl1b vdd sl1b vss rppd w=0.5u l=1600u
 xl1b x1 x1 sl1b vdd sg13_lv_pmos w=20u l=2u
 xrl2 vdd sl2 vss rppd w=0.5u l=1600u
@@ -313,7 +313,7 @@ xt6pp t6p t6b vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 * start-up of the ptat loop
 xsen su pnf sen vss sg13_lv_nmos w=1u l=10u  ; unit copy of i_p pulls su low once the core runs
 xsene sen enp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsua su vss sua vdd sg13_lv_pmos w=0.15u l=25u  ; pull-up of about 0.4 i_p that tracks i_p over the corners; gated by va, it stalled the kick on a slow ramp once the kick had charged va
+xsua su vss sua vdd sg13_lv_pmos w=0.15u l=25u  ; pull-up of about a third of i_p that tracks i_p over the corners; gated by va, it stalled the kick on a slow ramp once the kick had charged va
 xsub sua vss sub vdd sg13_lv_pmos w=0.15u l=25u
 xsuc sub vss vdd vdd sg13_lv_pmos w=0.15u l=25u
 xkick gp su kick vss sg13_lv_nmos w=0.3u l=20u  ; kick sink, two in series to keep its leakage at ff, 85 c below 100 pa
