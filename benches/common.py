@@ -221,8 +221,9 @@ def settled_bias(corner, folder, name, code, header=None, stop_us=80):
     run(deck, folder, name)
     path = Path(folder) / f"{name}.raw"
     high = float(raw.read(path)["v_hi"].real[-1])
-    held = nodeset(path, inside=SHARED, prefix="xdut.", card="ic", outside=LOGIC)
-    return held, high
+    held = nodeset(path, inside=[net for net in SHARED if net != "xptat"], prefix="xdut.", card="ic",
+                   outside=LOGIC)
+    return nodeset(path, inside=["xptat"], prefix="xdut.") + "\n" + held, high
 
 
 def cosim_text():

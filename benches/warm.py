@@ -1,17 +1,16 @@
 """Whole circuit from a warm start: bias at its operating point, en high, capacitors at v_hi.
 
 With the sequencer in the loop and no guide, the DC solver failed at ss, -20 C, 1.08 V, where
-the bipolar model's temperature limiting received NaN. The operating point is therefore
-computed with every bias node (the PTAT cell, the current generator and the thresholds) held
-by .ic at the end of a start-up transient of the bias blocks alone, at the same corner, code,
-temperature and supply; the transient then starts from there. Holding the PTAT cell once let it
-drift in the run, and guiding it by .nodeset let the solver find another state; both came from
-ngspice leaving gmin on every node's diagonal after source stepping, which the equal gmin and
-gshunt of the [spice] options now remove (simulator notes). uic is not used, because the kit's
-OSDI devices ignore it. d_cosim holds the sequencer's outputs low at time zero and sends
-Icarus's reset values 100 ps later. The preset makes the analog side agree with that reset:
-both capacitors at the settled v_hi, tdelay's stages at phi high, and bias_good's latch cleared
-so that Icarus is reset at time zero and released once the latch sets again.
+the bipolar model's temperature limiting received NaN. The operating point is therefore guided
+by the bias nodes' voltages at the end of a start-up transient of the bias blocks alone: the
+current generator and the thresholds are held there by .ic, and the PTAT cell is guided by
+.nodeset. With the PTAT cell held too, the slow PTAT loop started off its solution and drifted by
+up to 6 % in the run; with every node only guided, the solver found a state 3.5 % off in f at
+ss, code 60. uic is not used, because the kit's OSDI devices ignore it. d_cosim holds the
+sequencer's outputs low at time zero and sends Icarus's reset values 100 ps later. The preset
+makes the analog side agree with that reset: both capacitors at the settled v_hi, tdelay's
+stages at phi high, and bias_good's latch cleared so that Icarus is reset at time zero and
+released once the latch sets again.
 """
 
 import numpy as np
