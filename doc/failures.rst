@@ -209,7 +209,7 @@ What was tried, each in the block DC deck at ff and in block transients of the b
 
 `.ci/run` on a clean clone of commit 0855a9f then gave trim_step met at every corner (block DC / whole circuit: 0.454 / 0.468 % at tt, 0.508 / 0.535 % at ss, 0.416 / 0.407 % at ff), trimmed_typical 0.076 % at code 65, the pvt grid at ff within -1.95 % at -20 C, and every loop at tt at 63.5 to 71.6 degrees. But with gmin at 5e-13 the operating points of decks that start in power-down failed where gmin = 1e-11 had converged: the stability bench's v_hi settling deck at ss, -20 C, 1.08 V found no operating point (every stepping failed at the 1-side npn13G2 with both npn arrays at zero current), so the locked loop rows had no value at ss; one pvt grid run at ff (code 58, 27 C, 1.08 V) stopped at 1.47 us with "timestep too small", and one mismatch sample at tt (seed 29) stopped at 3.8 us at the PTAT cell's enable node. Both changes were therefore reverted, and the configuration is back at rshunt = 1e12 and gmin = 1e-11, with the lingering conductance after source stepping still in place. trimmed_pvt and trim_step stay open with that reason.
 
-What follows from this: the options must keep gmin equal to the diagonal conductance that every analysis has (gshunt), and gmin must stay large enough for the npn13G2's zero-current operating points at ss, -20 C. gmin = gshunt = 1e-11 meets both on paper, and the bias blocks' enable step at ss ran with it (I_src 0.8083 uA against 0.7875 uA with rshunt = 1e12 and gmin = 1e-11, so 100 Gohm from every node, internal device nodes included, moves I_src by 2.6 % there); it has not been run through the benches. The other way is to keep source stepping out of every analysis whose result is compared with another, by holding every bias node by .ic as above.
+What follows from this: the options must keep gmin equal to the diagonal conductance that every analysis has (gshunt), and gmin must stay large enough for the npn13G2's zero-current operating points at ss, -20 C. gmin = gshunt = 1e-11 meets both on paper, and the bias blocks' enable step at ss ran with it (I_src 0.8083 uA against 0.7875 uA with rshunt = 1e12 and gmin = 1e-11, so 100 Gohm from every node, internal device nodes included, moves I_src by 2.6 % there); the stability bench's v_hi settling deck at ss that had failed with 5e-13 found its operating point by dynamic gmin stepping and ran through when rerun alone with it, and so did the pvt grid run at ff that had stopped (from the same held state, so its drift says nothing). It has not been run through the benches. The other way is to keep source stepping out of every analysis whose result is compared with another, by holding every bias node by .ic as above.
 
 
 Comparator node in the whole-circuit decks
