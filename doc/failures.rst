@@ -134,7 +134,7 @@ Start-up at ss, further attempts
 
 Block transients of the bias blocks at ss, -20 C, 1.08 V, enable step, code 64, with gmin = gshunt = 5e-13 or rshunt = 1e12 and gmin = 1e-12 (decks outside the benches): I_src reaches 1.24 times its final value at 4 us, is back within 3 % at 7 us, and then wanders, 0.978 at 8 us and 1.011 at 12 to 14 us, before it settles near 13 us. The wander follows gz, which falls from 0.538 to 0.515 V between 8 and 14 us: at code 64 the DAC on gz carries about 16 % of I_src, so 21 mV on gz at gm/ID 10 is about 3 % of I_src, and I_th, two units from gz, is 23 % low at 8 us. The slow part is therefore the VBE/R loop following the PTAT loop's recovery through the I_P copy at vz, not the kick. Two changes of the kick and the PTAT loop were tried in the same deck and not kept:
 
-1. A third PTAT unit in the kick's diode: the peak fell from 1.24 to 1.10 times, but I_src stayed 6 to 8 % high from 4 to 7 us and settled at 12.8 us.
+1. A third PTAT unit in the kick's diode: the peak fell from 1.24 to 1.10 times, but I_src stayed 6 to 10 % high from 4 to 7 us and settled at 12.8 us.
 2. The MIM capacitor on gp cut from 30x30 to 20x20 um: the peak moved earlier (1.18 at 3 us) and I_src settled at 13.1 us.
 
 The current generator at the same corner starts only when its amplifiers' bias, a copy from gz, arrives at 4 to 5 us; until then g1 and g3 float up on I_src, the diode amplifier then pulls g1 down to 0.15 V, and I_dis overshoots by 24 % at 12 us and settles at 18.3 us. At tt (13.7 us) and ff (12.4 us) the PTAT cell settles by about 7 us and the current generator's own overshoot of about 30 % at 7 to 8 us sets the time. start_ptat at ss and start_cgen stay open with these figures.
@@ -189,8 +189,8 @@ What was done about it next, on commit 384c8b4:
 
 In `.ci/run` on a clean clone of commit 384c8b4 the osc deck ran at all three corners, but warm starts still drifted (pvt at ff, code 63, by 3.3 %; trimstep at ss, code 1, by 6.0 %, and at ff, code 0, by 2.6 %), pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, with convergence trouble first reported at the sequencer's bias_good input, and its warm run at tt, -20 C, 1.2 V (code 62) crawled for more than 36 minutes and then drifted by 5.0 %. That run ended SIGNOFF OPEN after 61 minutes, with other simulations sharing the machine for part of it, every row with no value being on the pending list.
 
-Cause and fix
-~~~~~~~~~~~~~
+Cause, and the options tried
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cause was found in trimstep's block DC deck at ff, code 0 to 3, with the options of that run (rshunt = 1e12, gmin = 1e-11), in decks outside the benches:
 
@@ -199,7 +199,7 @@ The cause was found in trimstep's block DC deck at ff, code 0 to 3, with the opt
 - A transient from an operating point found by source stepping left 0.8376 V and settled at 0.8335 V within 5 us; a transient from an enable step, whose operating point needs no stepping, settled at 0.8376 V. With rshunt at 1e11 (10 pA per volt at every node) the enable-step transient settled at 0.8339 V.
 - ngspice's source stepping ends by setting the matrix's diagonal conductance to gmin (read in a public copy of ngspice's cktop.c, Gillespie's source stepping: `ckt->CKTdiagGmin = ckt->CKTgmin = gminstart`), where the other stepping routines leave it at gshunt. Every analysis after a source-stepped operating point in the same run therefore had 1e-11 S from every node to ground, internal device nodes included, which is about 25 pA at each npn13G2's internal nodes and 1 % of I_P. That is why the first point of a sweep differed from the rest, why a warm start that needed source stepping drifted from the state of the bias blocks' own start-up, and why holding more nodes by .ic changed which decks drifted.
 
-What was tried, each in the block DC deck at ff and in block transients of the bias blocks (enable step and 20 us supply ramp) at the three corners:
+What was tried, in the block DC deck at ff, in block transients of the bias blocks and in `signoff sim` runs, as each item says:
 
 1. rshunt = 1e12 and gmin = 1e-12 (the default): the lingering diagonal fell to 1e-12 S, but the block DC still stepped by 0.4 mV in gp after its first point, and in `signoff sim` of trimstep the two whole-circuit runs at tt, one with source stepping and one without, gave a step of 0.87 % (limit 0.8 %) where the block DC gave about 0.45 %. Starting the sweep one code early and dropping that point was tried with these options, and the jump from code 127 to code 0 landed the cell on another state (I_R1 of 0.38 uA at code 0 at ff). Both were dropped.
 2. gmin = gshunt = 1e-12 without rshunt: the diagonal after source stepping equals the one that every analysis has, and the block DC was consistent at every code, but the enable step of the bias blocks at ss, -20 C, 1.08 V stopped with "timestep too small" at 5.1 us, as the current generator's kick switched on. The same deck ran through with gmin = gshunt of 5e-13, 2e-12 and 3e-12, and with rshunt = 1e12 and gmin = 1e-12 (I_src 0.7793 to 0.7870 uA).
@@ -207,7 +207,7 @@ What was tried, each in the block DC deck at ff and in block transients of the b
 
 `.ci/run` on a clean clone of commit aaf948d, with gmin = gshunt = 5e-13 (stopped by hand after about 30 minutes, once the next change was ready), gave trim_step at tt 0.454 % block DC and 0.467 % whole circuit, and at ff 0.416 % and 0.408 %, but pvt's trim search at ss (code 95) and ff (code 47) found no operating point for a warm run: with the PTAT cell only guided by .nodeset, dynamic gmin, true gmin and source stepping all failed at the 1-side npn13G2. The same two decks with the PTAT cell's nodes held by .ic, like the current generator's, converged by dynamic gmin stepping and moved by 0.06 % (ff, 0.95276 MHz) and 0.06 % (ss, 1.08953 MHz) over the run, so warm starts were changed to hold every bias node (commit 0855a9f).
 
-`.ci/run` on a clean clone of commit 0855a9f then gave trim_step met at every corner (block DC / whole circuit: 0.454 / 0.468 % at tt, 0.508 / 0.535 % at ss, 0.416 / 0.407 % at ff), trimmed_typical 0.076 % at code 65, the pvt grid at ff within -1.95 % at -20 C, and every loop at tt at 63.5 to 71.6 degrees. But with gmin at 5e-13 the operating points of decks that start in power-down failed where gmin = 1e-11 had converged: the stability bench's v_hi settling deck at ss, -20 C, 1.08 V found no operating point (every stepping failed at the 1-side npn13G2 with both npn arrays at zero current), so the locked loop rows had no value at ss; one pvt grid run at ff (code 58, 27 C, 1.08 V) stopped at 1.47 us with "timestep too small", and one mismatch sample at tt (seed 29) stopped at 3.8 us at the PTAT cell's enable node. Both changes were therefore reverted, and the configuration is back at rshunt = 1e12 and gmin = 1e-11, with the lingering conductance after source stepping still in place. trimmed_pvt and trim_step stay open with that reason.
+`.ci/run` on a clean clone of commit 0855a9f, stopped by hand after about 55 minutes, once the result below was known, had then given trim_step met at every corner (block DC / whole circuit: 0.454 / 0.468 % at tt, 0.508 / 0.535 % at ss, 0.416 / 0.407 % at ff), trimmed_typical 0.076 % at code 65, the pvt grid at ff within -1.95 % at -20 C, and every loop at tt at 63.5 to 71.6 degrees. But with gmin at 5e-13 the operating points of decks that start in power-down failed where gmin = 1e-11 had converged: the stability bench's v_hi settling deck at ss, -20 C, 1.08 V found no operating point (every stepping failed at the 1-side npn13G2 with both npn arrays at zero current), so the locked loop rows had no value at ss; one pvt grid run at ff (code 58, 27 C, 1.08 V) stopped at 1.47 us with "timestep too small", and one mismatch sample at tt (seed 29) stopped at 3.8 us at the PTAT cell's enable node. Both changes were therefore reverted, and the configuration is back at rshunt = 1e12 and gmin = 1e-11, with the lingering conductance after source stepping still in place. trimmed_pvt and trim_step stay open with that reason.
 
 What follows from this: the options must keep gmin equal to the diagonal conductance that every analysis has (gshunt), and gmin must stay large enough for the npn13G2's zero-current operating points at ss, -20 C. gmin = gshunt = 1e-11 meets both on paper, and the bias blocks' enable step at ss ran with it (I_src 0.8083 uA against 0.7875 uA with rshunt = 1e12 and gmin = 1e-11, so 100 Gohm from every node, internal device nodes included, moves I_src by 2.6 % there); the stability bench's v_hi settling deck at ss that had failed with 5e-13 found its operating point by dynamic gmin stepping and ran through when rerun alone with it, and so did the pvt grid run at ff that had stopped (from the same held state, so its drift says nothing). It has not been run through the benches. The other way is to keep source stepping out of every analysis whose result is compared with another, by holding every bias node by .ic as above.
 

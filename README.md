@@ -81,7 +81,7 @@ The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-1
 
 The PTAT cell was rebuilt for speed in this round (doc/failures.rst, "PTAT cell, speed-up"): a small bias diode, degenerated matched copies, a weak-inversion amplifier pair with a three-unit tail, a zero on gz and a gz kick built from unit devices. Against the local run on commit b132253 before it, the PTAT cell settles in 4 to 13 us instead of 18 to 39 us, the current generator in 12 to 19 us instead of 29 to 43 us, and the wake gate's worst pair is within 0.5 % at every corner instead of 14 to 75 % off. In the earlier `.ci/run` on commit 50116f1 (four-unit tail) the osc deck at ss had stopped on "timestep too small" at the 1-side npn13G2; on 384c8b4 it ran through.
 
-The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm starts at tt (-20 C, 1.2 V, code 62, after crawling for more than 36 minutes) and ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a fault of the simulator options, found afterwards: ngspice's source stepping leaves gmin (1e-11 S here) on every node's diagonal for the analyses that follow it in the same run, which moves the PTAT cell's source current by about 1 % in any warm start or DC sweep whose operating point needed source stepping (doc/failures.rst, "Two operating points of the PTAT cell from the DC solver"; doc/simulator.rst). With gmin and gshunt both at 5e-13 and every bias node held in warm starts, `.ci/run` on a clean clone of commit 0855a9f met trim_step at every corner (0.468, 0.535 and 0.407 % whole circuit at tt, ss and ff), but the stability bench's power-down operating point failed at ss, so those options were reverted and the figures in the table are from the configuration as it stands. The stretch goal of ±1.5 % over temperature and supply was not measured.
+The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm starts at tt (-20 C, 1.2 V, code 62, after crawling for more than 36 minutes) and ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a fault of the simulator options, found afterwards: ngspice's source stepping leaves gmin (1e-11 S here) on every node's diagonal for the analyses that follow it in the same run, which moves the PTAT cell's source current by about 1 % in any warm start or DC sweep whose operating point needed source stepping (doc/failures.rst, "Two operating points of the PTAT cell from the DC solver"; doc/simulator.rst). With gmin and gshunt both at 5e-13 and every bias node held in warm starts, `.ci/run` on a clean clone of commit 0855a9f (stopped by hand before its end) met trim_step at every corner (0.468, 0.535 and 0.407 % whole circuit at tt, ss and ff), but the stability bench's power-down operating point failed at ss, so those options were reverted and the figures in the table are from the configuration as it stands. The stretch goal of ±1.5 % over temperature and supply was not measured.
 
 The mismatch budget by contributor is in doc/mismatch.rst; it was run on the cell before this round's speed-up and not again.
 
