@@ -207,23 +207,35 @@ SETTLE = """bias blocks settling from an enable step
 {trim}
 .tran 200n {stop}u
 .control
+save all @n.xcgen.xdd.nsg13_lv_nmos[ids]
 run
 write {name}.raw all
+meas tran idis_before find @n.xcgen.xdd.nsg13_lv_nmos[ids] at={check}u
+let current = abs(@n.xcgen.xdd.nsg13_lv_nmos[ids])
+let idis = current[length(time) - 1]
+print idis idis_before
 .endc
 .end
 """
 
+# the settled discharge current must hold within this share over the last CHECK_US
+FLAT = 1e-3
+CHECK_US = 10
+
 
 def settled_bias(corner, folder, name, code, header=None, stop_us=80):
-    """A guide for the whole circuit's operating point from the bias blocks' start-up at a code, and v_hi."""
+    """Operating-point guide from the bias blocks' start-up at a code, with v_hi and I_dis at its end."""
     deck = SETTLE.format(header=header or corner.header, cells=corner.netlist, bias=bias(enable=True),
-                         trim=trim_sources(code), stop=stop_us, name=name)
-    run(deck, folder, name)
+                         trim=trim_sources(code), stop=stop_us, name=name, check=stop_us - CHECK_US)
+    current, before = need(run(deck, folder, name), "idis", "idis_before")
+    if abs(abs(before) / current - 1) > FLAT:
+        raise BenchError(f"{name}: I_dis still moving, {abs(before) * 1e6:.4f} uA at {stop_us - CHECK_US} us "
+                         f"and {current * 1e6:.4f} uA at {stop_us} us")
     path = Path(folder) / f"{name}.raw"
     high = float(raw.read(path)["v_hi"].real[-1])
     held = nodeset(path, inside=[net for net in SHARED if net != "xptat"], prefix="xdut.", card="ic",
                    outside=LOGIC)
-    return nodeset(path, inside=["xptat"], prefix="xdut.") + "\n" + held, high
+    return nodeset(path, inside=["xptat"], prefix="xdut.") + "\n" + held, high, current
 
 
 def cosim_text():

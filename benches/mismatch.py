@@ -45,10 +45,10 @@ STOP_US = 100
 CHECK_US = 80
 
 
-def frequency(corner, code, deck=DECK):
-    deck = deck.format(code=code, header=corner.header, cells=corner.netlist, bias=bias(enable=True),
-                       trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
-    figures = run(deck, corner.folder, f"code_{code}")
+def frequency(corner, code, deck=DECK, header=None, name=None):
+    deck = deck.format(code=code, header=header or corner.header, cells=corner.netlist,
+                       bias=bias(enable=True), trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
+    figures = run(deck, corner.folder, name or f"code_{code}")
     current, swing, high, middle, low, before = need(figures, "idis", "swing", "cap_hi", "cap_mid",
                                                      "cap_lo", "idis_before")
     if abs(abs(before) / current - 1) > 1e-3:

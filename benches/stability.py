@@ -87,7 +87,7 @@ def margin(path):
 def main():
     corner = Corner()
     corner.conditions(code=64, state="reset, both recharge switches closed, dis_a on")
-    figures, failed = {}, []
+    figures, gains, failed = {}, [], []
     cases = [(loop, "vdd") for loop in LOOPS] + [("vhi", "0")]
     for loop, rch in cases:
         figure, parent, net, moved, side = LOOPS[loop]
@@ -114,9 +114,13 @@ def main():
             continue
         print(f"# {tag}: return ratio {low:.4g} at 10 Hz, unity gain at {crossing / 1e3:.1f} kHz")
         figures.setdefault(figure, []).append(pm)
+        if figure == "ptat":
+            gains.append(20 * np.log10(low))
     for loop, values in figures.items():
         for value in values:
             print(f"pm_{loop}_deg = {value:.2f}")
+    for gain in gains:
+        print(f"ptat_gain_db = {gain:.2f}")
     if failed:
         raise BenchError(f"{len(failed)} of {len(cases)} loops not judged: {failed[0]}")
 

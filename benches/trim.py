@@ -1,4 +1,5 @@
-"""Trim search at 27 C and 1.2 V on the whole circuit, refined over two codes each side."""
+"""Trim search at 27 C and 1.2 V on the whole circuit: a secant prediction from code 64, refined over
+two codes each side."""
 
 from benches import warm
 from benches.common import BenchError, Corner, fail
@@ -7,7 +8,7 @@ from lasosc import trim
 
 def search(corner, folder):
     oracle = trim.CachedOracle(lambda code: warm.frequency(corner, folder, code, temp=27, vdd=1.2))
-    result = trim.search(oracle)
+    result = trim.search(oracle, secant=True)
     for code, freq in sorted(result.window.items()):
         print(f"# code {code}: {freq:.5f} MHz")
     return result
@@ -15,7 +16,7 @@ def search(corner, folder):
 
 def main():
     corner = Corner()
-    corner.conditions(trim_temp="27 C", trim_vdd="1.2 V", search="bisection then two codes each side, whole circuit")
+    corner.conditions(trim_temp="27 C", trim_vdd="1.2 V", search="secant from code 64 then two codes each side, whole circuit")
     result = search(corner, corner.folder / "trim")
     print(f"code = {result.code}")
     print(f"place = {result.place}")

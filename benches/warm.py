@@ -13,6 +13,8 @@ stages at phi high, and bias_good's latch cleared so that Icarus is reset at tim
 released once the latch sets again.
 """
 
+import re
+
 import numpy as np
 
 from benches.common import BenchError, cosim_text, run, settled_bias, trim_sources
@@ -23,6 +25,11 @@ from lasosc.periods import WaveformError
 # output periods skipped, then averaged
 SETTLE_PAIRS = 2
 AVERAGE_PAIRS = 4
+
+# A conductance present from time zero shifts the current without moving it, which a drift check
+# cannot see, so the end of the run is held to the bias blocks' own settled current as well.
+SETTLED_SHARE = 2e-3
+FAILED_STEP = re.compile(r"stepping failed|gmin step failed", re.I)
 
 DECK = """lasosc whole circuit from a warm start, code {code}
 {header}
@@ -58,12 +65,15 @@ def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
                   trim=trim_sources(code), stop=stop_us, name=name, cosim=cosim_text())
 
     # the bias blocks' own start-up gives the initial state and the capacitors' preset
-    guide, high = settled_bias(corner, folder, name + "_bias", code, header=fields["header"])
+    guide, high, settled = settled_bias(corner, folder, name + "_bias", code, header=fields["header"])
     if not 0.3 < high < (vdd or corner.vdd):
         raise BenchError(f"{name}: v_hi {high} V at the end of the bias start-up")
     preset = (f"{guide}\n.ic v(xdut.ca)={high:.6f} v(xdut.cb)={high:.6f} v(xdut.xcgen.seen)=0\n"
               ".ic v(xdut.xdel.a)=0 v(xdut.xdel.s)={vdd} v(xdut.xdel.t)=0")
     run(DECK.format(preset=preset, **fields), folder, name)
+    stepping = [line for line in (folder / f"{name}.log").read_text().splitlines() if FAILED_STEP.search(line)]
+    if stepping:
+        raise BenchError(f"{name}: the operating point needed a failed stepping: {stepping[0].strip()}")
     plot = raw.read(folder / f"{name}.raw")
     time = plot.time
     phi = plot["v(xdut.phi)"]
@@ -77,6 +87,10 @@ def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
     drift = abs(first / last - 1)
     if drift > 0.01:
         raise BenchError(f"{name}: discharge current moved {drift:.1%} from its warm-start value")
+    offset = abs(last / settled - 1)
+    if offset > SETTLED_SHARE:
+        raise BenchError(f"{name}: discharge current {last * 1e6:.4f} uA at the end, {offset:.2%} from the "
+                         f"bias blocks' own {settled * 1e6:.4f} uA")
 
     rising = periods.rising_edges(time, phi, supply / 2)
     if len(rising) < SETTLE_PAIRS + AVERAGE_PAIRS + 1:

@@ -65,18 +65,52 @@ def bisect(oracle, target_mhz=TARGET_MHZ, low=LOWEST_CODE, high=HIGHEST_CODE):
     return low if abs(below - target_mhz) <= abs(above - target_mhz) else high
 
 
-def search(oracle, target_mhz=TARGET_MHZ, reach=2):
-    """Bisection, then the best of the centre and `reach` codes on each side."""
-    cached = oracle if isinstance(oracle, CachedOracle) else CachedOracle(oracle)
-    centre = bisect(cached, target_mhz)
+def predict(oracle, target_mhz=TARGET_MHZ, step_fraction=0.004):
+    """Code nearest the target from code 64 and one secant step of the V_R1-squared law.
 
-    codes = range(max(LOWEST_CODE, centre - reach), min(HIGHEST_CODE, centre + reach) + 1)
-    window = {code: cached(code) for code in codes}
+    Returns None where the law does not hold: a step that is not positive, or a code outside the
+    range, so that the caller can fall back to bisection.
+    """
+    f_mid = oracle(MID_CODE)
+    first = min(HIGHEST_CODE, max(LOWEST_CODE, needed_code(f_mid, step_fraction, target_mhz).rounded))
+    if first == MID_CODE:
+        return first
+    step = 2.0 * (math.sqrt(oracle(first) / f_mid) - 1.0) / (first - MID_CODE)
+    if not step > 0:
+        return None
+    centre = needed_code(f_mid, step, target_mhz).rounded
+    return centre if LOWEST_CODE <= centre <= HIGHEST_CODE else None
+
+
+def search(oracle, target_mhz=TARGET_MHZ, reach=2, secant=False):
+    """Bisection (or the secant prediction), then the best of the centre and `reach` codes on each side.
+
+    With secant, a best code at the window's edge widens the window on that side until the best
+    code has a worse neighbour beyond it or reaches the end of the range.
+    """
+    cached = oracle if isinstance(oracle, CachedOracle) else CachedOracle(oracle)
+    centre = predict(cached, target_mhz) if secant else None
+    if centre is None:
+        centre = bisect(cached, target_mhz)
+
+    low, high = max(LOWEST_CODE, centre - reach), min(HIGHEST_CODE, centre + reach)
+    window = {code: cached(code) for code in range(low, high + 1)}
 
     # nearest first, then the code nearer the centre on a tie
-    best = min(codes, key=lambda code: (abs(window[code] / target_mhz - 1.0), abs(code - centre)))
+    def best_code():
+        return min(window, key=lambda code: (abs(window[code] / target_mhz - 1.0), abs(code - centre)))
+
+    best = best_code()
+    while secant and (best == low > LOWEST_CODE or best == high < HIGHEST_CODE):
+        if best == low:
+            low -= 1
+            window[low] = cached(low)
+        else:
+            high += 1
+            window[high] = cached(high)
+        best = best_code()
     return TrimResult(best, window[best], error_pct(window[best], target_mhz), best - centre,
-                      cached.calls, centre, window)
+                      cached.calls, centre, dict(sorted(window.items())))
 
 
 def frequency_at(code, f_at_64_mhz, step_fraction=0.004):

@@ -90,3 +90,48 @@ def test_needed_code_known_values():
     assert trim.needed_code(0.9).rounded == 91
     # outside the range of the trim the code is still given
     assert trim.needed_code(0.6).rounded > 127
+
+
+def square_law(f_at_64, step=0.004):
+    return lambda code: trim.frequency_at(code, f_at_64, step)
+
+
+@pytest.mark.parametrize("f_at_64, step", [(0.94, 0.004), (1.08, 0.0046), (0.86, 0.0033), (1.0, 0.004)])
+def test_secant_finds_the_code_in_few_calls(f_at_64, step):
+    oracle = Counting(square_law(f_at_64, step))
+    result = trim.search(oracle, secant=True)
+    wanted = trim.needed_code(f_at_64, step).rounded
+    assert result.code == wanted
+    assert result.place == 0
+    assert result.calls <= 7
+    assert len(oracle.codes) == len(set(oracle.codes))
+
+
+def test_secant_agrees_with_bisection_on_every_target():
+    for wanted in range(128):
+        def oracle(code, wanted=wanted):
+            return 1.0 + (code - wanted) * 0.004 + 0.0001
+        assert trim.search(oracle, secant=True).code == trim.search(oracle).code == wanted
+
+
+def test_secant_widens_the_window_past_its_edge():
+    # a flat stretch from code 36 to 50 puts the prediction at 43 and 1.000 MHz at 46
+    def flattened(code):
+        return 0.99 + 0.002 * (code - 41) if 36 <= code <= 50 else square_law(1.1)(code)
+    result = trim.search(flattened, secant=True)
+    assert result.centre == 43
+    assert result.code == 46 and result.place == 3
+    assert sorted(result.window) == list(range(41, 48))
+
+
+def test_secant_falls_back_to_bisection_when_f_falls_with_code():
+    falling = lambda code: 1.2 - 0.003 * code
+    oracle = Counting(falling)
+    result = trim.search(oracle, secant=True)
+    assert result.centre == trim.bisect(falling)
+    assert 64 in oracle.codes
+
+
+def test_secant_clipped_at_code_127():
+    result = trim.search(square_law(0.6), secant=True)
+    assert result.code == 127 and result.place == 0
