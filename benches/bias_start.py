@@ -4,6 +4,8 @@ The two cases run as separate decks, because the co-simulated sequencer allows o
 instance per ngspice process.
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches.common import BenchError, Corner, cosim_text, fail, run, trim_sources
@@ -65,32 +67,43 @@ def settling(time, values, start):
     return max(0.0, last - start)
 
 
+def case(corner, name):
+    """Runs one start-up case and returns its figure lines."""
+    description, supply, enable = CASES[name]
+    deck = DECK.format(case=description, header=corner.header, cells=corner.netlist, cosim=cosim_text(),
+                       supply=supply, enable=enable, trim=trim_sources(64), stop=STOP_US, name=name)
+    folder = corner.folder / name
+    run(deck, folder, name)
+    plot = raw.read(folder / f"{name}.raw")
+    time = plot.time
+    if name == "enable":
+        start = ENABLE_US * 1e-6
+    else:
+        above = np.nonzero(plot["v(vdd)"] >= RAMP_START_V)[0]
+        if not len(above):
+            raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
+        start = time[above[0]]
+    discharge = plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"]
+    ptat = plot["i(@n.xdut.xptat.xosrc.nsg13_lv_pmos[ids])"]
+    ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
+    if not len(ready):
+        raise BenchError(f"{name}: ready never rose in {STOP_US} us")
+    return [f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
+            f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end",
+            f"cgen_us = {settling(time, discharge, start) * 1e6:.3f}",
+            f"ptat_us = {settling(time, ptat, start) * 1e6:.3f}",
+            f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}"]
+
+
 def main():
     corner = Corner()
     corner.conditions(code=64, cases="enable step, 20 us supply ramp with en high")
-    for name, (case, supply, enable) in CASES.items():
-        deck = DECK.format(case=case, header=corner.header, cells=corner.netlist, cosim=cosim_text(),
-                           supply=supply, enable=enable, trim=trim_sources(64), stop=STOP_US, name=name)
-        run(deck, corner.folder, name)
-        plot = raw.read(corner.folder / f"{name}.raw")
-        time = plot.time
-        if name == "enable":
-            start = ENABLE_US * 1e-6
-        else:
-            above = np.nonzero(plot["v(vdd)"] >= RAMP_START_V)[0]
-            if not len(above):
-                raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
-            start = time[above[0]]
-        discharge = plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"]
-        ptat = plot["i(@n.xdut.xptat.xosrc.nsg13_lv_pmos[ids])"]
-        ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
-        if not len(ready):
-            raise BenchError(f"{name}: ready never rose in {STOP_US} us")
-        print(f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
-              f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end")
-        print(f"cgen_us = {settling(time, discharge, start) * 1e6:.3f}")
-        print(f"ptat_us = {settling(time, ptat, start) * 1e6:.3f}")
-        print(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")
+
+    # one ngspice process a case, side by side, each in its own folder
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        results = list(pool.map(lambda name: case(corner, name), CASES))
+    for lines in results:
+        print("\n".join(lines))
 
 
 if __name__ == "__main__":

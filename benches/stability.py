@@ -1,5 +1,7 @@
 """Loop gain of the bias loops by Middlebrook's double injection, one ngspice run per loop."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches.common import BenchError, Corner, bias, break_net, cell_text, fail, nodeset, run, trim_sources
@@ -20,6 +22,8 @@ OUTSIDE = {("cgen", "i_r1_snk"): "g1", ("thresholds", "v_hi"): "v_hi"}
 # the operating point is guided by the end of a start-up transient of the same circuit,
 # because the DC solver alone found an equilibrium with the diode loop reversed at ff, 85 C
 SETTLE_US = 80
+
+JOBS = 3
 
 CIRCUIT = """{header}
 {cells}
@@ -84,30 +88,41 @@ def margin(path):
     return 180 - lag, crossing, gain[0].real
 
 
+def loop_gain(corner, loop, rch):
+    """Runs one loop's start-up and AC decks in its own folder and returns the path of its data."""
+    figure, parent, net, moved, side = LOOPS[loop]
+    source = corner.netlist if parent in ("ptat", "thresholds") else cell_text(parent)
+    cut = break_net(source, parent, net, moved, suffix="_cut")
+    near = OUTSIDE.get((parent, net), f"{net}_probe")
+    ports = f"{net}_cut" if (parent, net) in OUTSIDE else f"{near} {net}_cut"
+    driver, load = (f"{net}_cut", near) if side == "driver" else (near, f"{net}_cut")
+    tag = f"{loop}_{'cap' if rch == 'vdd' else 'open'}"
+    folder = corner.folder / tag
+    fields = dict(header=corner.header, cells=corner.netlist, cut=cut, load=load, driver=driver)
+    cuts = {parent: f"{ports} {parent}_cut"}
+    settle = CIRCUIT.format(bias=bias(rch, enable=True, **cuts) + trim_sources(64), **fields)
+    run(SETTLE.format(loop=tag, circuit=settle, stop=SETTLE_US), folder, tag + "_settle")
+    circuit = CIRCUIT.format(bias=bias(rch, **cuts) + trim_sources(64), **fields)
+    deck = DECK.format(loop=tag, circuit=circuit, plot="ac1", load=load, driver=driver,
+                       nodeset=nodeset(folder / f"{tag}_settle.raw"))
+    run(deck, folder, tag)
+    return tag, folder / f"{tag}.txt"
+
+
 def main():
     corner = Corner()
     corner.conditions(code=64, state="reset, both recharge switches closed, dis_a on")
     figures, gains, failed = {}, [], []
     cases = [(loop, "vdd") for loop in LOOPS] + [("vhi", "0")]
-    for loop, rch in cases:
-        figure, parent, net, moved, side = LOOPS[loop]
-        source = corner.netlist if parent in ("ptat", "thresholds") else cell_text(parent)
-        cut = break_net(source, parent, net, moved, suffix="_cut")
-        near = OUTSIDE.get((parent, net), f"{net}_probe")
-        ports = f"{net}_cut" if (parent, net) in OUTSIDE else f"{near} {net}_cut"
-        driver, load = (f"{net}_cut", near) if side == "driver" else (near, f"{net}_cut")
-        tag = f"{loop}_{'cap' if rch == 'vdd' else 'open'}"
-        fields = dict(header=corner.header, cells=corner.netlist, cut=cut, load=load, driver=driver)
-        cuts = {parent: f"{ports} {parent}_cut"}
-        settle = CIRCUIT.format(bias=bias(rch, enable=True, **cuts) + trim_sources(64), **fields)
-        run(SETTLE.format(loop=tag, circuit=settle, stop=SETTLE_US), corner.folder, tag + "_settle")
-        circuit = CIRCUIT.format(bias=bias(rch, **cuts) + trim_sources(64), **fields)
-        deck = DECK.format(loop=tag, circuit=circuit, plot="ac1", load=load, driver=driver,
-                           nodeset=nodeset(corner.folder / f"{tag}_settle.raw"))
-        run(deck, corner.folder, tag)
 
+    # loops run side by side, each ngspice process on one thread in its own folder
+    with ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(lambda case: loop_gain(corner, *case), cases))
+
+    for (loop, rch), (tag, path) in zip(cases, results):
+        figure = LOOPS[loop][0]
         try:
-            pm, crossing, low = margin(corner.folder / f"{tag}.txt")
+            pm, crossing, low = margin(path)
         except BenchError as error:
             failed.append(str(error))
             print(f"# {tag}: not judged: {error}")

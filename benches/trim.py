@@ -5,9 +5,12 @@ from benches import warm
 from benches.common import BenchError, Corner, fail
 from lasosc import trim
 
+TEMP = 27
+VDD = 1.2
+
 
 def search(corner, folder):
-    oracle = trim.CachedOracle(lambda code: warm.frequency(corner, folder, code, temp=27, vdd=1.2))
+    oracle = trim.CachedOracle(lambda code: warm.frequency(corner, folder, code, temp=TEMP, vdd=VDD))
     result = trim.search(oracle, secant=True)
     for code, freq in sorted(result.window.items()):
         print(f"# code {code}: {freq:.5f} MHz")

@@ -1,5 +1,7 @@
 """Trim steps from the PTAT cell at every code, confirmed on the whole circuit at the largest."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches import warm
@@ -92,8 +94,9 @@ def main():
         print(f"# block DC: frequency falls from code {int(np.argmin(steps))}")
     print(f"max_step_pct = {abs(steps[largest]):.4f}")
 
-    low = warm.frequency(corner, corner.folder / "circuit", largest)
-    high = warm.frequency(corner, corner.folder / "circuit", largest + 1)
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda code: warm.frequency(corner, corner.folder / f"circuit_{code}", code),
+                             (largest, largest + 1))
     print(f"# whole circuit: {low:.5f} MHz at code {largest}, {high:.5f} MHz at {largest + 1}")
     print(f"max_step_pct = {abs(high / low - 1) * 100:.4f}")
 

@@ -58,7 +58,7 @@ write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 """
 
 
-def frequency(corner, folder, code, temp=None, vdd=None, stop_us=10):
+def frequency(corner, folder, code, temp=None, vdd=None, stop_us=8):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
     fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
