@@ -1,6 +1,8 @@
 """Trim search at 27 C and 1.2 V on the whole circuit: a secant prediction from code 64, refined over
 two codes each side."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 from benches import warm
 from benches.common import BenchError, Corner, fail
 from lasosc import trim
@@ -8,10 +10,16 @@ from lasosc import trim
 TEMP = 27
 VDD = 1.2
 
+# the refinement window's codes run side by side, each ngspice process in its own folder
+WINDOW_JOBS = 5
+
 
 def search(corner, folder):
-    oracle = trim.CachedOracle(lambda code: warm.frequency(corner, folder, code, temp=TEMP, vdd=VDD))
-    result = trim.search(oracle, secant=True)
+    def frequency(code):
+        return warm.frequency(corner, folder / f"code_{code}", code, temp=TEMP, vdd=VDD)
+
+    with ThreadPoolExecutor(WINDOW_JOBS) as pool:
+        result = trim.search(trim.CachedOracle(frequency, mapper=pool.map), secant=True)
     for code, freq in sorted(result.window.items()):
         print(f"# code {code}: {freq:.5f} MHz")
     return result

@@ -22,9 +22,10 @@ from lasosc import periods, raw
 from lasosc.osc import time_average
 from lasosc.periods import WaveformError
 
-# output periods skipped, then averaged
-SETTLE_PAIRS = 2
-AVERAGE_PAIRS = 4
+# output periods skipped, then averaged: from a warm start at typical the first two pairs ran
+# 3.2 and 0.8 % short, the third 0.04 % and every later one within 0.003 % of the rest
+SETTLE_PAIRS = 3
+AVERAGE_PAIRS = 2
 
 # A conductance present from time zero shifts the current without moving it, which a drift check
 # cannot see, so the end of the run is held to the bias blocks' own settled current as well.
@@ -58,7 +59,7 @@ write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 """
 
 
-def frequency(corner, folder, code, temp=None, vdd=None, stop_us=8):
+def frequency(corner, folder, code, temp=None, vdd=None, stop_us=6.5):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
     fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,

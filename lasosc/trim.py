@@ -29,20 +29,39 @@ class NeededCode:
 
 
 class CachedOracle:
-    def __init__(self, oracle):
+    """Frequencies by code, each asked of the oracle once.
+
+    mapper evaluates a list of codes for fill(); a pool's map runs them side by side.
+    """
+
+    def __init__(self, oracle, mapper=map):
         self.oracle = oracle
+        self.mapper = mapper
         self.values = {}
 
     def __call__(self, code):
+        code = self.checked(code)
+        if code not in self.values:
+            self.store(code, self.oracle(code))
+        return self.values[code]
+
+    def fill(self, codes):
+        missing = [code for code in dict.fromkeys(self.checked(code) for code in codes)
+                   if code not in self.values]
+        for code, value in zip(missing, self.mapper(self.oracle, missing)):
+            self.store(code, value)
+
+    @staticmethod
+    def checked(code):
         code = int(code)
         if not LOWEST_CODE <= code <= HIGHEST_CODE:
             raise TrimError(f"code {code} is outside {LOWEST_CODE} to {HIGHEST_CODE}")
-        if code not in self.values:
-            value = self.oracle(code)
-            if value is None or not math.isfinite(value) or value <= 0:
-                raise TrimError(f"oracle gave no frequency at code {code}: {value!r}")
-            self.values[code] = float(value)
-        return self.values[code]
+        return code
+
+    def store(self, code, value):
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise TrimError(f"oracle gave no frequency at code {code}: {value!r}")
+        self.values[code] = float(value)
 
     @property
     def calls(self):
@@ -94,6 +113,7 @@ def search(oracle, target_mhz=TARGET_MHZ, reach=2, secant=False):
         centre = bisect(cached, target_mhz)
 
     low, high = max(LOWEST_CODE, centre - reach), min(HIGHEST_CODE, centre + reach)
+    cached.fill(range(low, high + 1))
     window = {code: cached(code) for code in range(low, high + 1)}
 
     # nearest first, then the code nearer the centre on a tie

@@ -135,3 +135,34 @@ def test_secant_falls_back_to_bisection_when_f_falls_with_code():
 def test_secant_clipped_at_code_127():
     result = trim.search(square_law(0.6), secant=True)
     assert result.code == 127 and result.place == 0
+
+
+def test_fill_asks_each_missing_code_once_through_the_mapper():
+    batches = []
+
+    def mapper(function, codes):
+        batches.append(list(codes))
+        return [function(code) for code in codes]
+
+    oracle = Counting(linear(1.0))
+    cached = trim.CachedOracle(oracle, mapper=mapper)
+    cached(64)
+    cached.fill([63, 64, 65, 65, 66])
+    assert batches == [[63, 65, 66]]
+    assert oracle.codes == [64, 63, 65, 66]
+    assert cached(65) == linear(1.0)(65)
+
+
+def test_fill_rejects_a_failed_value_and_a_code_out_of_range():
+    cached = trim.CachedOracle(lambda code: 0.0 if code == 70 else 1.0)
+    with pytest.raises(trim.TrimError, match="no frequency at code 70"):
+        cached.fill([69, 70])
+    with pytest.raises(trim.TrimError, match="outside"):
+        cached.fill([127, 128])
+
+
+def test_search_with_a_mapper_gives_the_same_result():
+    plain = trim.search(square_law(0.93), secant=True)
+    pooled = trim.search(trim.CachedOracle(square_law(0.93), mapper=lambda f, codes: list(map(f, codes))),
+                         secant=True)
+    assert (pooled.code, pooled.centre, pooled.window) == (plain.code, plain.centre, plain.window)
