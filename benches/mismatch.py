@@ -39,10 +39,10 @@ print idis swing cap_hi cap_mid cap_lo idis_before
 .end
 """
 
-# the bias blocks take up to 45 us to settle within 1 % at ss, -20 C, so a sample runs 100 us and
-# its last 20 us must be flat
-STOP_US = 100
-CHECK_US = 80
+# the bias blocks settle within 1 % in about 14 us at ss, -20 C, so a sample runs 60 us and its
+# last 20 us must be flat
+STOP_US = 60
+CHECK_US = 40
 
 
 def frequency(corner, code, deck=DECK, header=None, name=None):

@@ -11,7 +11,7 @@ from benches.common import BenchError, Corner, bias, break_net, cell_text, fail,
 LOOPS = {
     "mirror": ("mirror", "cgen", "gp", ["xotam"], "driver"),
     "diode": ("diode", "cgen", "i_r1_snk", [("xotad", 6)], "driver"),
-    "ptat": ("ptat", "ptat", "gp", ["xi2a", "xl2", "xl2b", "xkick", "xpdgp"], "driver"),
+    "ptat": ("ptat", "ptat", "gp", ["xc2", "xnc2", "xkick", "xpdgp"], "driver"),
     "vbe": ("ptat", "ptat", "gz", ["xi4a", "xl4", "xpdgz", "xrcz"], "driver"),
     "vhi": ("vhi", "thresholds", "v_hi", ["xin1"], "load"),
 }

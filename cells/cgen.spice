@@ -16,8 +16,9 @@ xotad vdd vss i_b d1 sense i_r1_snk en ota_diode
 xotam vdd vss i_b d3 sense gp en ota_mirror
 xcs sense i_r1_snk cap_cmim w=26u l=26u         ; 1 pf holds the sense tap on g1 above the r1 corner
 xcd1 d1 vss cap_cmim w=55u l=55u               ; 4.5 pf sets the diode pole well below the follower bandwidth
-xcm gp cmz cap_cmim w=61u l=61u                ; 5.6 pf miller across m4
-xrz cmz d3 vss rppd w=0.5u l=100u              ; 52 kohm moves the miller zero into the left half-plane
+xcx i_r1_src i_r1_snk cap_cmim w=52u l=52u     ; 4 pf across r1 lifts g3 with g1 at start-up, so that v_r1 does not collapse while the gates charge
+xcm gp cmz cap_cmim w=43u l=43u                ; 2.8 pf miller across m4, small so that ota_mirror slews gp fast
+xrz cmz d3 vss rppd w=0.5u l=200u              ; 104 kohm moves the miller zero into the left half-plane
 
 * discharge current mirror, in m1's density so that m5 sees about m2's drain voltage
 xdd i5 i5 dd1 vss sg13_lv_nmos w=5u l=10u       ; 200 um2 a stack at gm/id 6, sigma(di/i) 0.2 %
@@ -30,7 +31,7 @@ xdo3 do2 i5 do3 vss sg13_lv_nmos w=5u l=10u
 xdo4 do3 i5 vss vss sg13_lv_nmos w=5u l=10u
 xddpd i5 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* start-up: pulls gp down while a quarter of i_dis is below an eighth of i_z
+* start-up: pulls gp and d3 down while a quarter of i_dis is below an eighth of i_z
 xsc sc gp vdd vdd sg13_lv_pmos w=4.25u l=12u     ; a quarter of i_dis
 xsr sc i_z vss vss sg13_lv_nmos w=0.5u l=4u      ; one i_z diode unit, an eighth of i_z
 xkn1 kick sc vss vss sg13_lv_nmos w=0.3u l=4u  ; long, so that the kick's edge takes about 100 ns: sharp start-up edges stopped the PTAT cell's npn on "timestep too small"
@@ -38,6 +39,10 @@ xkn2 kick enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkp1 kp1 enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xkp2 kick sc kp1 vdd sg13_lv_pmos w=0.6u l=4u
 xsw gp kick vss vss sg13_lv_nmos w=0.3u l=4u      ; about 10 uA kick at full gate drive
+xkd3a d3 kick kd3a vss sg13_lv_nmos w=0.15u l=0.13u  ; d3 low turns ota_mirror the same way as the kick, which it fought in a relaxation cycle on a supply ramp
+xkd3b kd3a kick kd3b vss sg13_lv_nmos w=0.15u l=0.13u  ; three short devices in series, because one device of 2 um length leaked 3.3 na into d3 at ff, 85 c and moved i_dis by 0.3 %
+xkd3c kd3b kick vss vss sg13_lv_nmos w=0.15u l=0.13u
+xscpd sc enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bias_good: copy of i_dis against half of i_z
 xbgp bgc gp vdd vdd sg13_lv_pmos w=4.25u l=12u   ; 0.45 uA, a quarter of i_dis
@@ -110,6 +115,8 @@ cw_do3 do3 vss 2f
 cw_sc sc vss 2f
 cw_kick kick vss 2f
 cw_kp1 kp1 vss 2f
+cw_kd3a kd3a vss 2f
+cw_kd3b kd3b vss 2f
 cw_bgc bgc vss 2f
 cw_cur_okb cur_okb vss 2f
 cw_cur_ok cur_ok vss 2f

@@ -18,8 +18,10 @@ xpdref i_th enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbd ib ib vss vss sg13_lv_nmos w=2u l=4u           ; 1 uA from the ptat cell
 xbdpd ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtail tail ib vss vss sg13_lv_nmos w=2u l=4u       ; 1 uA tail
-xin1 x v_hi tail vss sg13_lv_nmos w=4u l=1u        ; weak inversion at a common mode near 0.75 v
-xin2 pg i_th tail vss sg13_lv_nmos w=4u l=1u
+xin1 x v_hi s1 vss sg13_lv_nmos w=4u l=1u          ; weak inversion at a common mode near 0.75 v
+xin2 pg i_th s2 vss sg13_lv_nmos w=4u l=1u
+xrs1 s1 tail vss rppd w=0.5u l=290u                ; 150 kohm a side cuts gm to about a third for the smaller miller capacitor
+xrs2 s2 tail vss rppd w=0.5u l=290u
 xld1 x x vdd vdd sg13_lv_pmos w=2u l=2u
 xld2 pg x vdd vdd sg13_lv_pmos w=2u l=2u
 xpd1 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -35,7 +37,7 @@ xsnke v_hi ib vss vss sg13_lv_nmos w=2u l=4u
 xsnkf v_hi ib vss vss sg13_lv_nmos w=2u l=4u
 xsnkg v_hi ib vss vss sg13_lv_nmos w=2u l=4u
 xsnkh v_hi ib vss vss sg13_lv_nmos w=2u l=4u
-xcc pg v_hi cap_cmim w=65u l=65u                   ; 6.5 pf miller, 60 deg with and without a reference capacitor
+xcc pg v_hi cap_cmim w=38u l=38u                   ; 2.2 pf miller, so that the 1 ua tail slews v_hi at about 0.45 v/us from enable
 xres vss v_hi vss vss sg13_lv_nmos w=40u l=40u     ; 19 pf reservoir keeps the recharge dip near 20 mv
 xpdhi v_hi enb vss vss sg13_lv_nmos w=1u l=0.13u
 
@@ -44,6 +46,8 @@ cw_rd1 rd1 vss 2f
 cw_rd2 rd2 vss 2f
 cw_rd3 rd3 vss 2f
 cw_tail tail vss 2f
+cw_s1 s1 vss 2f
+cw_s2 s2 vss 2f
 cw_x x vss 2f
 cw_pg pg vss 2f
 .ends thresholds
