@@ -42,7 +42,7 @@ V_R1 is set by the PTAT cell's source current alone. The diode amplifier drives 
 
 | block | file | contents |
 |---|---|---|
-| ptat | cells/ptat.spice | ΔVBE cell of 16 against 128 unit npn13G2, degenerated PMOS units, VBE/R loop for I_Z, steered 7-bit DAC, I_R1 source and sink, output copies |
+| ptat | cells/ptat.spice | ΔVBE cell of 32 npn13G2 of Nx 1 against 32 of Nx 8 at 20 nA or more each, folded-cascode amplifier, degenerated PMOS units, VBE/R loop for I_Z, steered 7-bit DAC, I_R1 source and sink, output copies |
 | cgen | cells/cgen.spice | parent of cgen_core, ota_mirror and ota_diode, MIM compensation, start-up, power-down, I_dis mirror, bias_good |
 | cgen_core | cells/cgen_core.spice | M1/M3 as series stacks of 256 um2, R1 in rppd with its sense tap, 2:1 mirror and M5 of 204 um2 units |
 | thresholds | cells/thresholds.spice | rppd divider carried by i_th, V_lo device, v_hi buffer |
@@ -113,12 +113,13 @@ signoff is a required tool. It runs every bench at its corners and holds each fi
 | bench | kind | what it does |
 |---|---|---|
 | osc | deck, benches/osc.sp | whole circuit from power-down at code 64 for 41 us |
-| trim | command, benches/trim.py | bisection and refinement over two codes each side at 27 C and 1.2 V, whole circuit |
+| trim | command, benches/trim.py | secant prediction from code 64 and refinement over two codes each side at 27 C and 1.2 V, whole circuit |
 | pvt | command, benches/pvt.py | the corner's trim, then -20, 27, 85 C by 1.08, 1.2, 1.32 V from a warm start |
 | trimstep | command, benches/trimstep.py | block DC at all 128 codes, whole circuit at the largest step |
 | mismatch | command, benches/mismatch.py | 40 fixed-seed samples of the bias blocks into the frequency equation |
 | stability | command, benches/stability.py | loop gain of the mirror, diode, PTAT, VBE/R and v_hi loops by Middlebrook's method |
 | bias_start | command, benches/bias_start.py | enable step and 20 us supply ramp with en high, whole circuit |
+| leak | command, benches/leak.py | bias blocks at code 64 with rshunt 1e12 and 1e11 into the frequency equation |
 | seq_bench, seq_reset | command | self-checking sequencer testbench and reset test in Icarus |
 
-Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high and check that the discharge current there is within 1 % of its value at the end.
+Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high. Such a run fails if its log shows failed stepping, if its discharge current moves by more than 1 % in the run, or if it ends more than 0.2 % from the bias blocks' own settled current at the same code, temperature and supply. pvt's grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side, each ngspice process on one thread in its own folder.
