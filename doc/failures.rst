@@ -391,7 +391,7 @@ It showed through ngspice's source stepping, which ends by setting the diagonal 
 Fix
 ~~~
 
-The fix is in the circuit. The PTAT cell is rebuilt with every npn13G2 instance at 20 nA or more at ss, -20 C (see "Leakage range of the core"), and the project's row leak_shift checks that f moves by at most 0.5 % at every corner when rshunt goes from 1e12 to 1e11. The rebuilt cell moves f by 0.12 to 0.19 %, and gmin is back at ngspice's default.
+The fix is in the circuit. The PTAT cell is rebuilt with every npn13G2 instance at 20 nA or more at ss, -20 C (see "Leakage range of the core"), and the project's row leak_shift checks that f moves by at most 0.5 % at every corner when rshunt goes from 1e12 to 1e11. The rebuilt cell moves f by 0.12 to 0.19 %, and gmin is down from 1e-11 to 2e-12 (see "Stop at the current generator's kick").
 
 Trials
 ~~~~~~
@@ -441,6 +441,11 @@ One mismatch sample at ss (seed 2) and two samples of the budget run at typical 
 - After the speed-up the enable step of bias_start at tt stopped the same way at 44 us, in steady state, in a `signoff sim` on an intermediate version of the cell (the later version ran through). One mismatch sample at ss stopped at 6.0 us as the gz kick's comparator snapped over, and two more at 5.5 and 7.4 us as the current generator's kick switched on. Each stop followed a sharp start-up edge elsewhere in the bias, and each failing deck, rerun alone, ran through once the inverter that drives that kick had long devices (10 um for the gz kick, 4 um for the current generator's kick), so that its edge takes about 100 ns. Both inverters are in the cells.
 - In `.ci/run` on a clean clone of commit 50116f1 the stops were not gone. Mismatch sample 38 at tt stopped at 10.4 us with the trouble named at the PTAT cell's enable node, and the osc deck at ss stopped at 39.6 us, in steady oscillation, at the 1-side npn13G2 again, so function_corners, wake_pairs and cap_headroom had no value at ss.
 - In `.ci/run` on a clean clone of commit 384c8b4 the osc deck ran through at ss, and mismatch sample 3 at ff stopped at 4.3 us at the 1-side npn13G2.
+
+Stop at the current generator's kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With gmin at ngspice's default, the trim bench's bias-block start-up at tt, code 65 stopped on "timestep too small" at the 1-side npn13G2 xq1_0 at 4.26 us, as the current generator's kick switched on (bench trim outside signoff, on the rebuilt PTAT cell). The stop repeats with exactly that deck, and without the new d3 pull-down, and not with another stop time, which changes the step sequence. The cell's nodes move smoothly up to it, the largest change being the current generator's node sc. It was one of 48 such start-ups at codes 56 to 71 and the three corners. gmin at 2e-12, 5e-12 or 1e-11 ran the deck through, and a larger iteration limit (itl4 = 50) did not. The configuration therefore carries gmin = 2e-12, and the cause, taken to be numerical in the bipolar model, is open.
 
 Comparator node o3
 ~~~~~~~~~~~~~~~~~~
