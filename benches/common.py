@@ -64,18 +64,53 @@ def prepare(folder):
     return folder
 
 
+def simulate(deck, folder):
+    """One ngspice run of a written deck; returns its log and the lines that fail it."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|no convergence", line, re.I)]
+    if result.returncode != 0 and not bad:
+        bad = [f"ngspice exit {result.returncode}, no message"]
+    return log, bad
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRAN = re.compile(r"(?mi)^\.tran\s+(\d+(?:\.\d*)?)([fpnum]?)\s+(\S+)\s*$")
+STOPPED = re.compile(r"TRAN:\s+Timestep too small", re.I)
+
+
+def finer(deck_text):
+    """The deck with its transient's largest step set to half its print step, or None."""
+    match = TRAN.search(deck_text)
+    if not match:
+        return None
+    step = float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+    line = f".tran {match.group(1)}{match.group(2)} {match.group(3)} 0 {step / 2:g}"
+    return deck_text[:match.start()] + line + deck_text[match.end():]
+
+
 def run(deck_text, folder, name):
-    """Runs one deck on one thread and returns its figures; any error fails the run."""
+    """Runs one deck on one thread and returns its figures; any error fails the run.
+
+    The bipolar model stops a few percent of the transients with "timestep too small" at a
+    1-side npn13G2 while every node moves smoothly, and the same deck runs through with another
+    step sequence (design failure notes). Such a run is repeated once with half the largest step,
+    and the first log is kept beside the second. Any other error, or a second stop, fails.
+    """
     folder = prepare(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    log, bad = simulate(deck, folder)
+    retry = finer(deck_text) if any(STOPPED.search(line) for line in bad) else None
+    if retry is not None:
+        (folder / f"{name}.first.log").write_text(log)
+        deck.write_text(retry)
+        log, bad = simulate(deck, folder)
+        bad = [f"after a repeat with half the step: {line}" for line in bad]
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|timestep too small|no convergence", line, re.I)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{deck}: ngspice exit {result.returncode}: {(bad or ['no message'])[0]}")
+    if bad:
+        raise BenchError(f"{deck}: {bad[0]}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
