@@ -76,7 +76,7 @@ def simulate(deck, folder):
 
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-TRAN = re.compile(r"(?mi)^\.tran\s+(\d+(?:\.\d*)?)([fpnum]?)\s+(\S+)\s*$")
+TRAN = re.compile(r"(?mi)^\.tran[ \t]+(\d+(?:\.\d*)?)([fpnum]?)[ \t]+(\S+)[ \t]*$")
 STOPPED = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
 
