@@ -445,7 +445,9 @@ One mismatch sample at ss (seed 2) and two samples of the budget run at typical 
 Stop at the current generator's kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With gmin at ngspice's default, the trim bench's bias-block start-up at tt, code 65 stopped on "timestep too small" at the 1-side npn13G2 xq1_0 at 4.26 us, as the current generator's kick switched on (bench trim outside signoff, on the rebuilt PTAT cell). The stop repeats with exactly that deck, and without the new d3 pull-down, and not with another stop time, which changes the step sequence. The cell's nodes move smoothly up to it, the largest change being the current generator's node sc. It was one of 48 such start-ups at codes 56 to 71 and the three corners. gmin at 2e-12, 5e-12 or 1e-11 ran the deck through, and a larger iteration limit (itl4 = 50) did not. The configuration therefore carries gmin = 2e-12, and the cause, taken to be numerical in the bipolar model, is open.
+With gmin at ngspice's default, the trim bench's bias-block start-up at tt, code 65 stopped on "timestep too small" at the 1-side npn13G2 xq1_0 at 4.26 us, as the current generator's kick switched on (bench trim outside signoff, on the rebuilt PTAT cell). The stop repeats with exactly that deck, and without the new d3 pull-down, and not with another stop time, which changes the step sequence. The cell's nodes move smoothly up to it, the largest change being the current generator's node sc. It was one of 48 such start-ups at codes 56 to 71 and the three corners. gmin at 2e-12, 5e-12 or 1e-11 ran the deck through, and a larger iteration limit (itl4 = 50) did not. The configuration therefore carries gmin = 2e-12.
+
+The first `.ci/run` on a clean clone with gmin = 2e-12 (commit 1ac0a0b, stopped by hand after 29 minutes) met the same stop elsewhere: pvt's warm run at ss, code 70, 27 C, 1.2 V stopped at 3.43 us of the whole circuit, while the oscillator ran with its bias settled, and 3 of the first 56 mismatch samples stopped at 4.0 to 7.9 us of their start-up. Every stop named the 1-side instance xq1_0. The warm deck ran through with gmin = 1e-11 and with trapezoidal integration, and the two mismatch decks tried ran through with half the largest step. The 1-side instances are diode-connected, so their collector-base voltage sits near zero, where the bipolar model's quasi-saturation terms are least well conditioned; this is a guess that was not tested. The benches now repeat a transient that stops on "timestep too small" once with half its largest step, keeping the first log, and a second stop fails the run. The osc deck is run by the sign-off tool itself and is not repeated. The cause is open.
 
 Comparator node o3
 ~~~~~~~~~~~~~~~~~~

@@ -21,4 +21,6 @@ gshunt is not used for the leakage check, because it reaches the matrix only at 
 
 ngspice's source stepping has a known fault. It ends by leaving gmin on every node's diagonal for the analyses that follow in the same run, where the other stepping routines leave gshunt, and this moved the old PTAT cell in warm starts and DC sweeps (design failure notes, "Two operating points of the PTAT cell from the DC solver").
 
+The bipolar model stops a few percent of the transients with "timestep too small" at a 1-side npn13G2 while every node moves smoothly, and the same deck runs through with another step sequence (design failure notes, "Stop at the current generator's kick"). The command benches therefore repeat such a run once with half its largest step and keep the first log beside the second. A second stop, or any other error, fails the run.
+
 No option here stands in for a circuit fix. A stop that the design failure notes list as open is open in the circuit.
