@@ -11,7 +11,6 @@ import numpy as np
 from benches.common import BenchError, Corner, cosim_text, fail, run, trim_sources
 from lasosc import raw
 
-STOP_US = 50
 ENABLE_US = 1.0
 
 # 99 % of the lowest operating supply
@@ -42,11 +41,12 @@ write {name}.raw v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xp
 .end
 """
 
+# each case stops about twice the wake limit after its start
 CASES = {
     "enable": ("enable step at 1 us on a steady supply", "{vdd}",
-               "pwl(0 0 1u 0 1.001u {vdd})"),
+               "pwl(0 0 1u 0 1.001u {vdd})", 31),
     "ramp": ("20 us supply ramp with en tied high", "pwl(0 0 20u {vdd})",
-             "pwl(0 0 20u {vdd})"),
+             "pwl(0 0 20u {vdd})", 48),
 }
 
 
@@ -55,23 +55,33 @@ CASES = {
 WINDOW = 1e-6
 
 
+# the running average must hold within this share over the end of the run, or the settling
+# time is only known to be at least the run's length after the start
+FLAT = 2e-3
+FLAT_US = 5
+
+
 def settling(time, values, start):
-    """Time after start when the running average last left 1 % of its final value."""
+    """Time after start when the running average last left 1 % of its final value, and whether
+    the average was flat at the end."""
     grid = np.arange(time[0], time[-1], 5e-9)
     values = np.interp(grid, time, np.abs(values))
     width = int(round(WINDOW / 5e-9))
     average = np.convolve(values, np.ones(width) / width, mode="valid")
     centres = grid[width // 2:width // 2 + len(average)]
+    tail = average[centres >= centres[-1] - FLAT_US * 1e-6]
+    if np.max(np.abs(tail / average[-1] - 1)) > FLAT:
+        return max(0.0, time[-1] - start), False
     outside = np.nonzero(np.abs(average / average[-1] - 1) > 0.01)[0]
     last = centres[outside[-1] + 1] if len(outside) else centres[0]
-    return max(0.0, last - start)
+    return max(0.0, last - start), True
 
 
 def case(corner, name):
     """Runs one start-up case and returns its figure lines."""
-    description, supply, enable = CASES[name]
+    description, supply, enable, stop = CASES[name]
     deck = DECK.format(case=description, header=corner.header, cells=corner.netlist, cosim=cosim_text(),
-                       supply=supply, enable=enable, trim=trim_sources(64), stop=STOP_US, name=name)
+                       supply=supply, enable=enable, trim=trim_sources(64), stop=stop, name=name)
     folder = corner.folder / name
     run(deck, folder, name)
     plot = raw.read(folder / f"{name}.raw")
@@ -87,12 +97,17 @@ def case(corner, name):
     ptat = plot["i(@n.xdut.xptat.xosrc.nsg13_lv_pmos[ids])"]
     ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
     if not len(ready):
-        raise BenchError(f"{name}: ready never rose in {STOP_US} us")
-    return [f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
-            f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end",
-            f"cgen_us = {settling(time, discharge, start) * 1e6:.3f}",
-            f"ptat_us = {settling(time, ptat, start) * 1e6:.3f}",
-            f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}"]
+        raise BenchError(f"{name}: ready never rose in {stop} us")
+    lines = [f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
+             f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end"]
+    for figure, label, current in (("cgen_us", "I_dis", discharge), ("ptat_us", "I_R1 source", ptat)):
+        value, flat = settling(time, current, start)
+        if not flat:
+            lines.append(f"# {name}: {label} still moving by more than {FLAT:.1%} over the last {FLAT_US} us, "
+                         f"so {figure} is the run's length after the start, a lower bound")
+        lines.append(f"{figure} = {value * 1e6:.3f}")
+    lines.append(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")
+    return lines
 
 
 def main():

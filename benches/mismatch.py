@@ -44,16 +44,48 @@ print idis swing cap_hi cap_mid cap_lo idis_before
 STOP_US = 60
 CHECK_US = 40
 
+# a one-code step settles far faster than a start-up, and costs a small share of its iterations
+STEP_US = 20
+STEP_CHECK_US = 10
 
-def frequency(corner, code, deck=DECK, header=None, name=None):
-    deck = deck.format(code=code, header=header or corner.header, cells=corner.netlist,
-                       bias=bias(enable=True), trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
-    figures = run(deck, corner.folder, name or f"code_{code}")
-    current, swing, high, middle, low, before = need(figures, "idis", "swing", "cap_hi", "cap_mid",
-                                                     "cap_lo", "idis_before")
-    if abs(abs(before) / current - 1) > 1e-3:
-        raise BenchError(f"code {code}: I_dis still moving, {abs(before) * 1e6:.4f} uA at {CHECK_US} us "
-                         f"and {current * 1e6:.4f} uA at {STOP_US} us")
+PAIR = """blocks at codes {first} and {second} for the frequency equation
+{header}
+{cells}
+.include cells/cgen.spice
+{bias}
+{trim}
+xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
+xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
+bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
+blo lo 0 v = v(v_lo)
+.tran 200n {stop2}u
+.control
+save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]
+run
+let swing = v(v_hi) - v(v_lo)
+let current = abs(@n.xcgen.xdd.nsg13_lv_nmos[ids])
+meas tran idis1 find current at={stop}u
+meas tran idis_before1 find current at={check}u
+meas tran swing1 find swing at={stop}u
+meas tran cap_hi1 find @n.xref.xca1.nsg13_lv_nmos[cgg] at={stop}u
+meas tran cap_mid1 find @n.xcmid.nsg13_lv_nmos[cgg] at={stop}u
+meas tran cap_lo1 find @n.xclo.nsg13_lv_nmos[cgg] at={stop}u
+meas tran idis2 find current at={stop2}u
+meas tran idis_before2 find current at={check2}u
+meas tran swing2 find swing at={stop2}u
+meas tran cap_hi2 find @n.xref.xca1.nsg13_lv_nmos[cgg] at={stop2}u
+meas tran cap_mid2 find @n.xcmid.nsg13_lv_nmos[cgg] at={stop2}u
+meas tran cap_lo2 find @n.xclo.nsg13_lv_nmos[cgg] at={stop2}u
+print idis1 idis_before1 swing1 cap_hi1 cap_mid1 cap_lo1 idis2 idis_before2 swing2 cap_hi2 cap_mid2 cap_lo2
+.endc
+.end
+"""
+
+
+def equation(code, current, swing, high, middle, low, before, check, stop):
+    if abs(before / current - 1) > 1e-3:
+        raise BenchError(f"code {code}: I_dis still moving, {before * 1e6:.4f} uA at {check:g} us "
+                         f"and {current * 1e6:.4f} uA at {stop:g} us")
     if current < 0.2e-6 or swing < 0.05:
         raise BenchError(f"bias not started: I_dis {current * 1e6:.3f} uA, swing {swing * 1e3:.1f} mV")
 
@@ -62,14 +94,44 @@ def frequency(corner, code, deck=DECK, header=None, name=None):
     return current / (2 * capacitance * (swing + HYSTERESIS / 2) + 2 * current * LATENCY) / 1e6
 
 
+def frequency(corner, code, deck=DECK, header=None, name=None):
+    deck = deck.format(code=code, header=header or corner.header, cells=corner.netlist,
+                       bias=bias(enable=True), trim=trim_sources(code), stop=STOP_US, check=CHECK_US)
+    figures = run(deck, corner.folder, name or f"code_{code}")
+    current, swing, high, middle, low, before = need(figures, "idis", "swing", "cap_hi", "cap_mid",
+                                                     "cap_lo", "idis_before")
+    return equation(code, current, swing, high, middle, low, abs(before), CHECK_US, STOP_US)
+
+
+def pair(corner, first=64, second=65):
+    """f at two codes from one start-up, the second code switched in once the first has settled."""
+    if second != first ^ 1:
+        raise BenchError(f"codes {first} and {second} must differ in bit 0 alone")
+    levels = ["{vdd}" if code & 1 else "0" for code in (first, second)]
+    lines = trim_sources(first).splitlines()
+    lines[0] = f"vt0 tx0 0 pwl(0 {levels[0]} {STOP_US}u {levels[0]} {STOP_US + 0.001:g}u {levels[1]})"
+    trim = "\n".join(lines)
+    deck = PAIR.format(header=corner.header, cells=corner.netlist, bias=bias(enable=True), trim=trim,
+                       first=first, second=second, check=CHECK_US, stop=STOP_US,
+                       check2=STOP_US + STEP_US - STEP_CHECK_US, stop2=STOP_US + STEP_US)
+    figures = run(deck, corner.folder, f"codes_{first}_{second}")
+    frequencies = []
+    for suffix, code, check, stop in (("1", first, CHECK_US, STOP_US),
+                                      ("2", second, STOP_US + STEP_US - STEP_CHECK_US, STOP_US + STEP_US)):
+        names = [name + suffix for name in ("idis", "swing", "cap_hi", "cap_mid", "cap_lo", "idis_before")]
+        current, swing, high, middle, low, before = need(figures, *names)
+        frequencies.append(equation(code, abs(current), swing, high, middle, low, abs(before), check, stop))
+    return frequencies
+
+
 def main():
     corner = Corner()
-    corner.conditions(seed=corner.seed or "none", method="block DC into the frequency equation")
-    f64 = frequency(corner, 64)
-    f65 = frequency(corner, 65)
+    corner.conditions(seed=corner.seed or "none", method="block DC into the frequency equation",
+                      codes="64, then 65 in the same run")
+    f64, f65 = pair(corner)
     step = 2 * ((f65 / f64) ** 0.5 - 1)
     needed = trim.needed_code(f64, step_fraction=step)
-    print(f"# {f64:.5f} MHz at code 64, {step * 100:.4f} % per code")
+    print(f"# {f64:.5f} MHz at code 64, {f65:.5f} MHz at code 65, {step * 100:.4f} % per code")
     print(f"code = {needed.real:.2f}")
 
 

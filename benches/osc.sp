@@ -37,7 +37,8 @@ vgvth gvth 0 0.6
 .control
 save v(vdd) v(xdut.phi) v(clk) v(ready) v(xdut.ca) v(xdut.cb) v(xdut.v_hi) v(xdut.v_lo) i(vdd) v(en) v(xdut.rst_n)
 run
-echo "conditions: temp $temp C, vdd $&v(vdd)[0] V, code 64, from power-down"
+let supply = v(vdd)[0]
+echo "conditions: temp $temp C, vdd $&supply V, code 64, from power-down"
 let vth_cap = @n.xvth.nsg13_lv_nmos[vth]
 print vth_cap > vth_cap.txt
 write osc.raw v(xdut.phi) v(clk) v(ready) v(xdut.ca) v(xdut.cb) v(xdut.v_hi) v(xdut.v_lo) i(vdd) v(en) v(xdut.rst_n)

@@ -40,7 +40,7 @@ DECK = """lasosc whole circuit from a warm start, code {code}
 .include cells/lasosc.spice
 
 vdd vdd 0 {{vdd}}
-ven enx 0 {{vdd}}
+ven enx 0 {enable}
 ren enx en 1k
 {trim}
 xdut vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk ready lasosc
@@ -52,42 +52,61 @@ xload clkb clk vdd 0 sg13g2_inv_1
 .control
 save v(vdd) v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 run
-echo "conditions: temp $temp C, vdd $&v(vdd)[0] V, code {code}, warm start"
+let supply = v(vdd)[0]
+echo "conditions: temp $temp C, vdd $&supply V, code {code}, {start}"
 write {name}.raw v(xdut.phi) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids]
 .endc
 .end
 """
+
+# an enable step at 1 us, for the points whose warm operating point the DC solver cannot find
+# directly; the run ends at twice the wake limit and the frequency is taken at its end
+ENABLE = "pwl(0 0 1u 0 1.001u {vdd})"
+COLD_STOP_US = 31
 
 
 def frequency(corner, folder, code, temp=None, vdd=None, stop_us=6.5):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
     fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
-                  trim=trim_sources(code), stop=stop_us, name=name, cosim=cosim_text())
+                  trim=trim_sources(code), name=name, cosim=cosim_text())
+    supply = vdd if vdd is not None else corner.vdd
 
     # the bias blocks' own start-up gives the initial state and the capacitors' preset
     guide, high, settled = settled_bias(corner, folder, name + "_bias", code, header=fields["header"])
-    if not 0.3 < high < (vdd or corner.vdd):
+    if not 0.3 < high < supply:
         raise BenchError(f"{name}: v_hi {high} V at the end of the bias start-up")
     preset = (f"{guide}\n.ic v(xdut.ca)={high:.6f} v(xdut.cb)={high:.6f} v(xdut.xcgen.seen)=0\n"
               ".ic v(xdut.xdel.a)=0 v(xdut.xdel.s)={vdd} v(xdut.xdel.t)=0")
-    run(DECK.format(preset=preset, **fields), folder, name)
+    run(DECK.format(preset=preset, enable="{vdd}", stop=stop_us, start="warm start", **fields), folder, name)
     stepping = [line for line in (folder / f"{name}.log").read_text().splitlines() if FAILED_STEP.search(line)]
     if stepping:
-        raise BenchError(f"{name}: the operating point needed a failed stepping: {stepping[0].strip()}")
-    plot = raw.read(folder / f"{name}.raw")
+        # the warm start is dropped, and the point runs from an enable step
+        print(f"# {name}: the warm operating point needed a failed stepping ({stepping[0].strip()}), "
+              "so the point ran from an enable step")
+        cold = name + "_enable"
+        run(DECK.format(preset="", enable=ENABLE, stop=COLD_STOP_US, start="enable step at 1 us",
+                        **dict(fields, name=cold)), folder, cold)
+        return measure(folder / f"{cold}.raw", cold, supply, settled, stop_us=COLD_STOP_US, first=None)
+    return measure(folder / f"{name}.raw", name, supply, settled, stop_us=stop_us, first=0.0)
+
+
+def measure(path, name, supply, settled, stop_us, first):
+    """Frequency over AVERAGE_PAIRS whole pairs, after SETTLE_PAIRS from a warm start (first = 0)
+    or at the end of a run from an enable step (first = None), with the discharge current held
+    to the bias blocks' settled value."""
+    plot = raw.read(path)
     time = plot.time
     phi = plot["v(xdut.phi)"]
-    supply = vdd if vdd is not None else corner.vdd
 
-    # the warm start must begin at the settled bias; averages over 1 us step over the
-    # discharge current's short dips at each event
+    # averages over 1 us step over the discharge current's short dips at each event
     current = np.abs(plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"])
-    first = time_average(time, current, 0, 1e-6)
     last = time_average(time, current, time[-1] - 1e-6, time[-1])
-    drift = abs(first / last - 1)
-    if drift > 0.01:
-        raise BenchError(f"{name}: discharge current moved {drift:.1%} from its warm-start value")
+    if first is not None:
+        start = time_average(time, current, first, first + 1e-6)
+        drift = abs(start / last - 1)
+        if drift > 0.01:
+            raise BenchError(f"{name}: discharge current moved {drift:.1%} from its warm-start value")
     offset = abs(last / settled - 1)
     if offset > SETTLED_SHARE:
         raise BenchError(f"{name}: discharge current {last * 1e6:.4f} uA at the end, {offset:.2%} from the "
@@ -96,7 +115,14 @@ def frequency(corner, folder, code, temp=None, vdd=None, stop_us=6.5):
     rising = periods.rising_edges(time, phi, supply / 2)
     if len(rising) < SETTLE_PAIRS + AVERAGE_PAIRS + 1:
         raise BenchError(f"{name}: {len(rising)} rising edges of phi in {stop_us} us")
-    window = rising[SETTLE_PAIRS:SETTLE_PAIRS + AVERAGE_PAIRS + 1]
+    if first is None:
+        window = rising[-(AVERAGE_PAIRS + 1):]
+        held = time_average(time, current, window[0], window[-1])
+        if abs(held / settled - 1) > SETTLED_SHARE:
+            raise BenchError(f"{name}: discharge current {held * 1e6:.4f} uA over the last pairs, "
+                             f"{abs(held / settled - 1):.2%} from the bias blocks' own {settled * 1e6:.4f} uA")
+    else:
+        window = rising[SETTLE_PAIRS:SETTLE_PAIRS + AVERAGE_PAIRS + 1]
     try:
         periods.check_periods(time, phi, supply / 2, start=window[0], stop=window[-1])
     except WaveformError as error:

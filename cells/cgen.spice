@@ -54,8 +54,7 @@ xzde i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzdf i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzdg i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
 xzdh i_z i_z vss vss sg13_lv_nmos w=0.5u l=4u
-xzoa bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u    ; two diode units, a quarter of i_z
-xzob bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u
+xzoa bgc i_z vss vss sg13_lv_nmos w=0.5u l=4u    ; one diode unit, an eighth of i_z: bias_good waits for i_dis above half of i_z
 xzpd i_z enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbgpd bgc enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; both comparisons read false in power-down, so that a new enable finds the latch inputs low
 xbgi1n cur_okb bgc vss vss sg13_lv_nmos w=0.3u l=1u

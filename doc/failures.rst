@@ -271,6 +271,16 @@ Power-down current of the PTAT cell
 
 The matched cell drew 10.3 uA in power-down, because the va precharge of the kick stayed on and fed the va clamp. The precharge is now cut by the enable (xkvae). The rebuilt cell draws 6.9 nA at tt, 0.8 nA at ss and 143 nA at ff in power-down. Its power-down operating point converges at every corner with gmin at ngspice's default, by automatic gmin stepping.
 
+Slew of gz after the kick
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In `.ci/run` on a clean clone of commit b76cf66 the osc deck at ss gave wake_pairs of 15.3 %, where the row had been met (0.14 % on commit 384c8b4). The oscillator started at 7.8 us with the swing at about 40 % and I_dis at about 60 % of their final values, so its first periods were short, the wake gate's 16 events had passed by 13.1 us, and the first pair after ready ran 12 % fast. The bias settled within 1 % only at about 14 us. In block transients of the bias blocks at ss, -20 C, 1.08 V, gz fell at about 6 mV/us from 6 to 14 us after the gz kick had let go at 63 % of I_Z. That is the VBE/R amplifier's tail of 1.2 copies of I_P slewing the 15 pF MIM capacitor and about as much PMOS gate on gz. I_th, the divider's top and v_hi follow gz, and so does the DAC's share of I_src.
+
+The tail is now two copies of I_P, and each input device has 210 kohm of rppd in its source, which takes the transconductance back near that of the 1.2-copy tail. The loop crosses at 90 to 115 kHz with 70.5 to 71.4 degrees and a return ratio of 51.4 to 53.4 dB, and gz slews about 1.7 times faster. bias_good's current test now waits for I_dis above half of I_Z, as the plan has it, with one diode unit of I_Z against a quarter of I_dis instead of two. With both changes the osc deck gave wake_pairs of 0.22 % at ss with ready 14.1 us after enable, and 0.15 % at tt with 44.91 uA of supply, and bias_start at ss gave 14.14 and 12.60 us to ready and 5.99 and 6.31 us for the PTAT cell (decks outside signoff, with the sign-off tool's osc deck and headers). These were tried and not kept:
+
+- A tail of 2.4 copies without degeneration fixed wake_pairs (0.08 % at ss), but the VBE/R loop crossed at 212 kHz with 46 degrees at ss, and ready at ss came 16.1 us after enable, past the project's 15 us.
+- The same tail with 180 kohm in each source gave 67 to 69 degrees and wake_pairs of 0.02 to 0.06 %, with ready 14.4 us after enable at ss, but 45.03 uA at tt.
+
 Comparator and multiplexers
 ---------------------------
 
@@ -366,6 +376,13 @@ In the local `signoff run` on commit b132253 one warm run of the trim search at 
 
 Each way leaves one deck whose PTAT loop starts off its solution, which its low gain and 46 kHz crossing then take tens of microseconds to correct. The cure is in the PTAT cell (more loop gain and a faster VBE/R branch), not in the bench. trimmed_pvt stays open with that reason. The DC solver's part in it is the next section.
 
+Warm operating point at -20 C, 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In `.ci/run` on a clean clone of commit b76cf66 three warm runs found their operating point only through ngspice's transient operating point, after dynamic gmin, true gmin and source stepping had all failed: pvt at tt, -20 C, 1.08 V (code 63), pvt at ss, -20 C, 1.08 V (code 68) and trimstep's run at ss (code 1). The PTAT cell's rppd resistors reported voltages beyond their model's vmax during the iterations, so the direct Newton iteration ran far from the guide. The benches failed those runs, and trimmed_pvt had no value at tt and ss, nor trim_step at ss. The tt deck fails the same way when rerun alone.
+
+Such a point now runs the whole circuit from an enable step at 1 us to 31 us, and its frequency is taken over the last two pairs, with the discharge current over those pairs held within 0.2 % of the bias blocks' own settled value. The bench log names every point that ran so. At tt, -20 C, 1.08 V, code 63 it gave 0.98555 MHz (the pvt bench's function outside signoff on the working tree before this change was committed). A run from an enable step costs about five times a warm run.
+
 Two operating points of the PTAT cell from the DC solver
 ---------------------------------------------------------
 
@@ -458,3 +475,14 @@ Mismatch operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Ten of 40 mismatch samples at typical failed to find an operating point, with a singular matrix at a PTAT resistor node and failed gmin and source stepping. The mismatch bench now starts the blocks from an enable step in a transient and checks that I_dis has settled to within 0.1 % over the last 10 us.
+
+CI time
+-------
+
+Every figure of the specification comes from transistor-level runs, and the whole circuit runs at about 3.4 ms per Newton iteration on one thread. Of that, 85 % is device evaluation: about 6.4 us for each PSP instance, 3.8 us for each npn13G2 and 0.8 us for each rppd, per iteration (measured on 100 instances of each), and the whole circuit has about 450 PSP instances. A warm run of 6.5 us takes about 22,700 iterations, and a start-up of the bias blocks alone about 6,000, almost all of them in the first microseconds after enable. `.ci/run` on a clean clone of commit dbe9403 took 66 minutes and 273 CPU-minutes, and on commit b76cf66 44 minutes and 305 CPU-minutes, against 30 minutes and 150 CPU-minutes. These were tried:
+
+1. The pvt grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side (commits 4558cc6 and 5a521e2). That brought the wall time from 66 to 44 minutes but not the CPU time, which the rebuilt PTAT cell's 64 npn13G2 and its folded-cascode amplifier raised.
+2. Each mismatch sample now runs codes 64 and 65 in one transient, with the second code switched in after the first has settled, since a one-code step costs a few hundred iterations against about 6,000 for a start-up (same needed code, 44.77, for seed 1 at tt). bias_start stops at 31 us after an enable step and at 48 us on the ramp instead of 50 us, and reports a settling time as a lower bound when the current is still moving at the end.
+3. Looser simulator settings were measured on a warm run at tt and not taken: reltol at 1e-3 saved 26 % of the iterations but moved f by 0.03 % with 0.02 % between periods, and a largest step of 10 ns saved about 12 % and moved f by 0.014 %. Merging parallel unit devices into multi-finger devices would save only the start-up comparators' 30 or so instances, because the matched units must stay separate instances to keep their own mismatch draws.
+
+The rest is the number of whole-circuit runs that the rows need at three corners: osc, two bias_start cases, the trim search in trim and again in pvt, pvt's eight grid points and trimstep's two runs. ci_time stays on the pending list with the times of the last clean-clone run.

@@ -116,10 +116,10 @@ signoff is a required tool. It runs every bench at its corners and holds each fi
 | trim | command, benches/trim.py | secant prediction from code 64 and refinement over two codes each side at 27 C and 1.2 V, whole circuit |
 | pvt | command, benches/pvt.py | the corner's trim, then -20, 27, 85 C by 1.08, 1.2, 1.32 V from a warm start |
 | trimstep | command, benches/trimstep.py | block DC at all 128 codes, whole circuit at the largest step |
-| mismatch | command, benches/mismatch.py | 40 fixed-seed samples of the bias blocks into the frequency equation |
+| mismatch | command, benches/mismatch.py | 40 fixed-seed samples of the bias blocks at codes 64 and 65, in one transient each, into the frequency equation |
 | stability | command, benches/stability.py | loop gain of the mirror, diode, PTAT, VBE/R and v_hi loops by Middlebrook's method |
-| bias_start | command, benches/bias_start.py | enable step and 20 us supply ramp with en high, whole circuit |
+| bias_start | command, benches/bias_start.py | enable step (to 31 us) and 20 us supply ramp with en high (to 48 us), whole circuit |
 | leak | command, benches/leak.py | bias blocks at code 64 with rshunt 1e12 and 1e11 into the frequency equation |
 | seq_bench, seq_reset | command | self-checking sequencer testbench and reset test in Icarus |
 
-Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high. Such a run fails if its log shows failed stepping, if its discharge current moves by more than 1 % in the run, or if it ends more than 0.2 % from the bias blocks' own settled current at the same code, temperature and supply. pvt's grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side, each ngspice process on one thread in its own folder.
+Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high. Such a run fails if its discharge current moves by more than 1 % in the run, or if it ends more than 0.2 % from the bias blocks' own settled current at the same code, temperature and supply. A point whose warm operating point needed a failed stepping runs instead from an enable step to 31 us, and its frequency is taken over the last two pairs, with the same check of the discharge current. pvt's grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side, each ngspice process on one thread in its own folder.
