@@ -12,8 +12,7 @@ HYSTERESIS = 5e-3
 LATENCY = 10e-9
 
 # the bias starts from an enable step, so that no sample depends on the DC solver's luck
-DECK = """blocks at code {code} for the frequency equation
-{header}
+BLOCKS = """{header}
 {cells}
 .include cells/cgen.spice
 {bias}
@@ -22,9 +21,13 @@ xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
 xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
 bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
 blo lo 0 v = v(v_lo)
-.tran 200n {stop}u
+"""
+
+SAVE = "save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]"
+
+DECK = "blocks at code {code} for the frequency equation\n" + BLOCKS + """.tran 200n {stop}u
 .control
-save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]
+""" + SAVE + """
 run
 let n = length(time) - 1
 let current = abs(@n.xcgen.xdd.nsg13_lv_nmos[ids])
@@ -48,35 +51,13 @@ CHECK_US = 40
 STEP_US = 20
 STEP_CHECK_US = 10
 
-PAIR = """blocks at codes {first} and {second} for the frequency equation
-{header}
-{cells}
-.include cells/cgen.spice
-{bias}
-{trim}
-xcmid 0 mid 0 0 sg13_lv_nmos w=10u l=9.5u
-xclo 0 lo 0 0 sg13_lv_nmos w=10u l=9.5u
-bmid mid 0 v = (v(v_hi) + v(v_lo)) / 2
-blo lo 0 v = v(v_lo)
-.tran 200n {stop2}u
+PAIR = "blocks at codes {first} and {second} for the frequency equation\n" + BLOCKS + """.tran 200n {stop2}u
 .control
-save v(v_hi) v(v_lo) @n.xcgen.xdd.nsg13_lv_nmos[ids] @n.xref.xca1.nsg13_lv_nmos[cgg] @n.xcmid.nsg13_lv_nmos[cgg] @n.xclo.nsg13_lv_nmos[cgg]
+""" + SAVE + """
 run
 let swing = v(v_hi) - v(v_lo)
 let current = abs(@n.xcgen.xdd.nsg13_lv_nmos[ids])
-meas tran idis1 find current at={stop}u
-meas tran idis_before1 find current at={check}u
-meas tran swing1 find swing at={stop}u
-meas tran cap_hi1 find @n.xref.xca1.nsg13_lv_nmos[cgg] at={stop}u
-meas tran cap_mid1 find @n.xcmid.nsg13_lv_nmos[cgg] at={stop}u
-meas tran cap_lo1 find @n.xclo.nsg13_lv_nmos[cgg] at={stop}u
-meas tran idis2 find current at={stop2}u
-meas tran idis_before2 find current at={check2}u
-meas tran swing2 find swing at={stop2}u
-meas tran cap_hi2 find @n.xref.xca1.nsg13_lv_nmos[cgg] at={stop2}u
-meas tran cap_mid2 find @n.xcmid.nsg13_lv_nmos[cgg] at={stop2}u
-meas tran cap_lo2 find @n.xclo.nsg13_lv_nmos[cgg] at={stop2}u
-print idis1 idis_before1 swing1 cap_hi1 cap_mid1 cap_lo1 idis2 idis_before2 swing2 cap_hi2 cap_mid2 cap_lo2
+{measures}
 .endc
 .end
 """
@@ -103,6 +84,20 @@ def frequency(corner, code, deck=DECK, header=None, name=None):
     return equation(code, current, swing, high, middle, low, abs(before), CHECK_US, STOP_US)
 
 
+def measures(points):
+    """The pair deck's measurements at the end of each code's stretch."""
+    lines = []
+    printed = []
+    for suffix, _, check, stop in points:
+        lines += [f"meas tran idis{suffix} find current at={stop}u",
+                  f"meas tran idis_before{suffix} find current at={check}u",
+                  f"meas tran swing{suffix} find swing at={stop}u"]
+        lines += [f"meas tran {name}{suffix} find @n.{device}.nsg13_lv_nmos[cgg] at={stop}u"
+                  for name, device in (("cap_hi", "xref.xca1"), ("cap_mid", "xcmid"), ("cap_lo", "xclo"))]
+        printed += [name + suffix for name in ("idis", "idis_before", "swing", "cap_hi", "cap_mid", "cap_lo")]
+    return "\n".join(lines + ["print " + " ".join(printed)])
+
+
 def pair(corner, first=64, second=65):
     """f at two codes from one start-up, the second code switched in once the first has settled."""
     if second != first ^ 1:
@@ -111,13 +106,12 @@ def pair(corner, first=64, second=65):
     lines = trim_sources(first).splitlines()
     lines[0] = f"vt0 tx0 0 pwl(0 {levels[0]} {STOP_US}u {levels[0]} {STOP_US + 0.001:g}u {levels[1]})"
     trim = "\n".join(lines)
+    points = (("1", first, CHECK_US, STOP_US), ("2", second, STOP_US + STEP_US - STEP_CHECK_US, STOP_US + STEP_US))
     deck = PAIR.format(header=corner.header, cells=corner.netlist, bias=bias(enable=True), trim=trim,
-                       first=first, second=second, check=CHECK_US, stop=STOP_US,
-                       check2=STOP_US + STEP_US - STEP_CHECK_US, stop2=STOP_US + STEP_US)
+                       first=first, second=second, stop2=STOP_US + STEP_US, measures=measures(points))
     figures = run(deck, corner.folder, f"codes_{first}_{second}")
     frequencies = []
-    for suffix, code, check, stop in (("1", first, CHECK_US, STOP_US),
-                                      ("2", second, STOP_US + STEP_US - STEP_CHECK_US, STOP_US + STEP_US)):
+    for suffix, code, check, stop in points:
         names = [name + suffix for name in ("idis", "swing", "cap_hi", "cap_mid", "cap_lo", "idis_before")]
         current, swing, high, middle, low, before = need(figures, *names)
         frequencies.append(equation(code, abs(current), swing, high, middle, low, abs(before), check, stop))
