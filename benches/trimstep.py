@@ -94,9 +94,14 @@ def main():
         print(f"# block DC: frequency falls from code {int(np.argmin(steps))}")
     print(f"max_step_pct = {abs(steps[largest]):.4f}")
 
+    # a warm run needs six rising edges of phi, so a run at a low code is lengthened by the
+    # block DC's ratio of f to code 64, which is allowed to run 10 % slow itself
+    def frequency(code):
+        stop_us = warm.STOP_US * max(1.0, (current[64] / current[code]) ** 2 / 0.9)
+        return warm.frequency(corner, corner.folder / f"circuit_{code}", code, stop_us=round(stop_us, 1))
+
     with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda code: warm.frequency(corner, corner.folder / f"circuit_{code}", code),
-                             (largest, largest + 1))
+        low, high = pool.map(frequency, (largest, largest + 1))
     print(f"# whole circuit: {low:.5f} MHz at code {largest}, {high:.5f} MHz at {largest + 1}")
     print(f"max_step_pct = {abs(high / low - 1) * 100:.4f}")
 

@@ -27,6 +27,9 @@ from lasosc.periods import WaveformError
 SETTLE_PAIRS = 3
 AVERAGE_PAIRS = 2
 
+# enough for those pairs near 1 MHz
+STOP_US = 6.5
+
 # A conductance present from time zero shifts the current without moving it, which a drift check
 # cannot see, so the end of the run is held to the bias blocks' own settled current as well.
 SETTLED_SHARE = 2e-3
@@ -65,8 +68,9 @@ ENABLE = "pwl(0 0 1u 0 1.001u {vdd})"
 COLD_STOP_US = 31
 
 
-def frequency(corner, folder, code, temp=None, vdd=None, stop_us=6.5):
+def frequency(corner, folder, code, temp=None, vdd=None, stop_us=None):
     """Average frequency in MHz over whole pairs after settling, with the bias checked."""
+    stop_us = stop_us or STOP_US
     name = f"warm_{code}" + (f"_{temp:g}C_{vdd:g}V" if temp is not None else "")
     fields = dict(code=code, header=corner.header_at(temp, vdd), cells=corner.netlist,
                   trim=trim_sources(code), name=name, cosim=cosim_text())
