@@ -302,6 +302,8 @@ Fourth reading: the matched bias core, measured
 
 The tree with the matched bias core was run on a clean clone, and its bias blocks were rerun with changed shunt conductances. That `.ci/run` ended SIGNOFF OPEN with 15 of 25 items after 66 minutes and 273 CPU-minutes on 8 cores. Cases 27 to 30 were then worked on the revised plan with short runs of single npn13G2 instances and of a PTAT loop. No requirement was eased.
 
+The last column gives each case's state after the rebuilt PTAT cell, from `.ci/run` on clean clones of commits b76cf66, 5f3d402 and 060d177.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 30 26
@@ -315,44 +317,44 @@ The tree with the matched bias core was run on a clean clone, and its bias block
      - With rshunt at 1e11 instead of 1e12, which adds 10 pA/V from every node to ground (internal device nodes included), the bias blocks' I_dis rose by 4.0 % at tt, 5.8 % at ss and 2.4 % at ff, and V_R1 by 2.0 % at tt. The frequency moved by about 3.0, 4.6 and 1.7 %. The same conductance on the 96 named nodes of the PTAT cell alone moved V_R1 by 0.001 %. Each N-side npn13G2 unit carries 1.7 nA, so the conductances inside the device models (VBIC's internal nodes and gmin across each junction) are a share of its current. This is why warm runs that needed stepping drifted by 2.6 to 6 % and why the block DC found several states.
      - trimmed_pvt and trim_step have no value at ss and ff, and every figure is uncertain by a few percent
      - Every npn unit carries 20 nA or more as a start, with the density ratio set by emitter area, by the ratio of the PMOS sources or by both. The rest of the sensitivity is found by doubling the npn current once.
-     - The project's row leak_shift (bench leak), which runs the bias blocks at code 64 with rshunt 1e12 and then 1e11 through the frequency equation and allows at most 0.5 % change of f at every corner. The current of every npn instance of the PTAT cell at ss, -20 C, 20 nA or more (open).
+     - The project's row leak_shift (bench leak), which runs the bias blocks at code 64 with rshunt 1e12 and then 1e11 through the frequency equation and allows at most 0.5 % change of f at every corner. Met at every corner, 0.06 to 0.19 % (`.ci/run` on clean clones of commits b76cf66 and 5f3d402). Every npn13G2 instance of the rebuilt cell carries 20.8 nA or more at ss, -20 C (block DC).
    * - 23
      - The PTAT loop's DC return ratio is 7 to 15. Its slow recovery sets start_ptat at ss (13.0 us), is part of the amplifier's share of σ(I_src), and is why a warm run that starts off its solution takes tens of microseconds to correct.
      - blocks start_ptat, erodes trimmed_pvt
      - A return ratio of 40 dB or more at every corner, with the crossing at 200 kHz or more (see 29).
-     - The stability bench prints each PTAT loop's DC return ratio at every corner, and the project's row ptat_loop_gain holds it at 40 dB or more (figure stability.ptat_gain_db). pvt's grid at 1.08 V (open).
+     - The stability bench prints each PTAT loop's DC return ratio at every corner, and the project's row ptat_loop_gain holds it at 40 dB or more (figure stability.ptat_gain_db): 45.6 to 58.4 dB, met. start_ptat met at every corner, 6.3 us at most. pvt's grid at 1.08 V met (1.7 % at most).
    * - 24
      - trimmed_pvt and trim_step were met on the landed tree (1.55 to 2.82 % and 0.43 to 0.62 % in `.ci/run` on commit 1921901) and were moved to the pending list when later runs gave no value. A row that has been met must fail CI when it is missed.
      - a gate eased
      - Both rows come off the pending list as soon as the runs give values again.
-     - trimmed_pvt and trim_step from pvt and trimstep at every corner. A warm run fails when its log shows failed stepping or when its discharge current differs by more than 0.2 % from the bias blocks' own settled value (open).
+     - trimmed_pvt and trim_step from pvt and trimstep at every corner, both off the pending list. A warm run fails when its discharge current differs by more than 0.2 % from the bias blocks' own settled value, and a point whose warm operating point needed a failed stepping runs from an enable step (exists).
    * - 25
      - The current generator settles in 12.4 to 18.8 us and the wake gate opens 12.3 to 21.4 us after enable. The current generator's own start-up overshoots by 26 % about 7 us after enable.
      - blocks start_cgen and wake_after_start
      - The bias settles within 1 % in 10 us after enable and after a supply ramp at every corner.
-     - bias_start at every corner, rows start_cgen, start_ptat and wake_after_start (open).
+     - bias_start at every corner, rows start_cgen, start_ptat and wake_after_start. start_ptat and wake_after_start are met, start_cgen is open at 12.6 us at ss (Design failures, Settling of the current generator).
    * - 26
      - CI took 85 minutes on the last landing and 66 minutes on the clean clone of this reading, where one warm run of pvt alone crawled for about 45 minutes. CI must also land on a machine of 2 cores within its 120 minutes.
      - no landing on a smaller machine
      - CI within 30 minutes on 8 cores and within 150 CPU-minutes, with both times printed.
-     - The wall and CPU time that .ci/run prints (open).
+     - The wall and CPU time that .ci/run prints (exists). Open: 40 minutes and 276 CPU-minutes on the clean clone of commit 060d177 (Design failures, CI time).
    * - 27
      - gshunt reaches the matrix only at the end of gmin stepping. With gshunt at 1e-11 a single npn13G2 did not move at -20 and 27 C, where its operating point converged directly, so a leakage check built on gshunt would pass without being exercised.
      - the leakage check could not fail
      - The check uses rshunt, which is on every node in every analysis.
-     - leak_shift at every corner (open).
+     - leak_shift at every corner (met).
    * - 28
      - With units at 20 nA against 160 nA, the pair alone moves ΔVBE by 0.06 to 0.08 % under that conductance, which is 0.16 % of f at the floor. The pair accounts for only about a third of the measured sensitivity, and the rest, scaled as 1/I, gives 0.25 to 0.37 % at a 20 nA floor.
      - the plan's 0.2 % cannot be reached at 20 nA
      - The bound is 0.5 % and the aim 0.2 %. The npn current is doubled once to find the part that does not scale with it.
-     - leak_shift at every corner. The npn instances at 20 nA or more at ss, -20 C (open).
+     - leak_shift at every corner, 0.06 to 0.19 %, inside the 0.2 % aim (met). The npn instances at 20 nA or more at ss, -20 C (done).
    * - 29
      - A five-transistor stage with NMOS inputs cannot give 40 dB at ss, -20 C, 1.08 V. Its inputs sit at the 1-side VBE (about 0.69 V) and its output at the core PMOS gate (about 0.49 V), so the output-side input device has 76 mV of V_DS against about 90 mV of V_DSsat. Simulated return ratios were 3 with a 400 um2 pair and up to 32 at ff. With a smaller pair the input offset moved by 1.4 to 1.75 mV with supply, about 1.1 % of f.
      - blocks the loop-gain bound, start_ptat and the supply line of the error budget
      - An NMOS-input folded cascode with about 1.3 uA in the folding branches and 1.1 to 2 uA of tail, and the VBE/R amplifier checked for its own gain at the same corner. The PTAT cell's line of the supply budget becomes 11 uA.
-     - The stability bench's DC return ratio of each PTAT loop at every corner and the row ptat_loop_gain. pvt's grid at 1.08 V (open).
+     - The stability bench's DC return ratio of each PTAT loop at every corner and the row ptat_loop_gain (met). pvt's grid at 1.08 V (met). The PTAT cell draws 11.5 uA at tt.
    * - 30
      - 200 CPU-minutes on 2 cores is 100 minutes even with perfect packing, and trim, pvt, the model, DRC, LVS and the flow do not pack perfectly.
      - no landing on a machine of 2 cores
      - The whole of CI within 150 CPU-minutes, with wall and CPU time printed.
-     - The wall and CPU time that .ci/run prints (open).
+     - The wall and CPU time that .ci/run prints (exists). Open: 40 minutes and 276 CPU-minutes on the clean clone of commit 060d177 (Design failures, CI time).

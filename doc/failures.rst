@@ -110,6 +110,8 @@ In bias_start with the PTAT cell of commit dbe9403, I_dis no longer overshoots, 
 - The sense capacitor moved to g3, a stronger gp kick alone, and more mirror transconductance (104 kohm of degeneration) gave no gain, and the Miller capacitor halved on its own made it slower (17 us).
 - 8 pF across R1 brought the ramp to 7.4 us but slowed the enable step from 12.4 to 14.1 us.
 
+With the VBE/R amplifier's faster tail (see "Slew of gz after the kick"), I_dis settles in 10.58 and 9.60 us at tt, 12.57 and 11.28 us at ss and 9.39 and 8.42 us at ff (`.ci/run` on a clean clone of commit 5f3d402). In block transients at ss, -20 C, 1.08 V, gz and v_hi are final about 9 us after enable, and then g1 and g3 rise together, by about 0.14 V, for another 6 us. That is the core's slow mode, which no change of the kick or the loops above has shortened. start_cgen stays open.
+
 High-threshold buffer
 ---------------------
 
@@ -281,6 +283,8 @@ The tail is now two copies of I_P, and each input device has 210 kohm of rppd in
 - A tail of 2.4 copies without degeneration fixed wake_pairs (0.08 % at ss), but the VBE/R loop crossed at 212 kHz with 46 degrees at ss, and ready at ss came 16.1 us after enable, past the project's 15 us.
 - The same tail with 180 kohm in each source gave 67 to 69 degrees and wake_pairs of 0.02 to 0.06 %, with ready 14.4 us after enable at ss, but 45.03 uA at tt.
 
+In `.ci/run` on a clean clone of commit 5f3d402 wake_pairs was 0.15, 0.22 and 0.04 % at tt, ss and ff, wake_after_start 14.14 us at most (ss, enable step), and the supply 44.91 uA at tt.
+
 Comparator and multiplexers
 ---------------------------
 
@@ -383,6 +387,13 @@ In `.ci/run` on a clean clone of commit b76cf66 three warm runs found their oper
 
 Such a point now runs the whole circuit from an enable step at 1 us to 31 us, and its frequency is taken over the last two pairs, with the discharge current over those pairs held within 0.2 % of the bias blocks' own settled value. The bench log names every point that ran so. At tt, -20 C, 1.08 V, code 63 it gave 0.98555 MHz (the pvt bench's function outside signoff on the working tree before this change was committed). A run from an enable step costs about five times a warm run.
 
+In `.ci/run` on a clean clone of commit 5f3d402, with the VBE/R amplifier's faster tail, more warm operating points failed the same way: every -20 C point of pvt at tt, two at ss, and trimstep's run at ss, code 1. Each ran from an enable step and met the check of its discharge current, and trimmed_pvt was 1.53, 1.69 and 1.61 % at tt, ss and ff.
+
+Warm run too short at a low code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run trimstep's warm run at ss, code 2 found only five rising edges of phi in its 6.5 us, because the largest step sits at codes 1 and 2 there, where f is about 0.71 MHz, and a warm run needs six. trimstep now lengthens each of its warm runs by the block DC's ratio of f to code 64, allowing code 64 itself to run 10 % slow, so the run at ss, code 2 lasts 9.5 us. It then gave 0.71063 and 0.71439 MHz at codes 1 and 2, a step of 0.530 % (trimstep outside signoff on the working tree).
+
 Two operating points of the PTAT cell from the DC solver
 ---------------------------------------------------------
 
@@ -479,10 +490,10 @@ Ten of 40 mismatch samples at typical failed to find an operating point, with a 
 CI time
 -------
 
-Every figure of the specification comes from transistor-level runs, and the whole circuit runs at about 3.4 ms per Newton iteration on one thread. Of that, 85 % is device evaluation: about 6.4 us for each PSP instance, 3.8 us for each npn13G2 and 0.8 us for each rppd, per iteration (measured on 100 instances of each), and the whole circuit has about 450 PSP instances. A warm run of 6.5 us takes about 22,700 iterations, and a start-up of the bias blocks alone about 6,000, almost all of them in the first microseconds after enable. `.ci/run` on a clean clone of commit dbe9403 took 66 minutes and 273 CPU-minutes, and on commit b76cf66 44 minutes and 305 CPU-minutes, against 30 minutes and 150 CPU-minutes. These were tried:
+Every figure of the specification comes from transistor-level runs, and the whole circuit runs at about 3.4 ms per Newton iteration on one thread. Of that, 85 % is device evaluation: about 6.4 us for each PSP instance, 3.8 us for each npn13G2 and 0.8 us for each rppd, per iteration (measured on 100 instances of each), and the whole circuit has about 450 PSP instances. A warm run of 6.5 us takes about 22,700 iterations, and a start-up of the bias blocks alone about 6,000, almost all of them in the first microseconds after enable. `.ci/run` on a clean clone of commit dbe9403 took 66 minutes and 273 CPU-minutes, on commit b76cf66 44 minutes and 305 CPU-minutes, and on commit 060d177 40 minutes and 276 CPU-minutes, against 30 minutes and 150 CPU-minutes. These were tried:
 
 1. The pvt grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side (commits 4558cc6 and 5a521e2). That brought the wall time from 66 to 44 minutes but not the CPU time, which the rebuilt PTAT cell's 64 npn13G2 and its folded-cascode amplifier raised.
 2. Each mismatch sample now runs codes 64 and 65 in one transient, with the second code switched in after the first has settled, since a one-code step costs a few hundred iterations against about 6,000 for a start-up (same needed code, 44.77, for seed 1 at tt). bias_start stops at 31 us after an enable step and at 48 us on the ramp instead of 50 us, and reports a settling time as a lower bound when the current is still moving at the end.
 3. Looser simulator settings were measured on a warm run at tt and not taken: reltol at 1e-3 saved 26 % of the iterations but moved f by 0.03 % with 0.02 % between periods, and a largest step of 10 ns saved about 12 % and moved f by 0.014 %. Merging parallel unit devices into multi-finger devices would save only the start-up comparators' 30 or so instances, because the matched units must stay separate instances to keep their own mismatch draws.
 
-The rest is the number of whole-circuit runs that the rows need at three corners: osc, two bias_start cases, the trim search in trim and again in pvt, pvt's eight grid points and trimstep's two runs. ci_time stays on the pending list with the times of the last clean-clone run.
+The second attempt is in the run on commit 060d177, which also ran six warm points from an enable step at about five times a warm run's cost. The rest is the number of whole-circuit runs that the rows need at three corners: osc, two bias_start cases, the trim search in trim and again in pvt, pvt's eight grid points and trimstep's two runs. ci_time stays on the pending list with the times of the last clean-clone run.

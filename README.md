@@ -56,42 +56,38 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 384c8b4 (2026-12-23), all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 61 minutes on 8 cores, with other simulations sharing the machine for part of it; one warm run of pvt alone crawled for more than 36 minutes (the target for the whole run is 30): every row that is not met, or that has runs with no value, is on the pending list; the rows with no value are below. Where a figure comes from the earlier `.ci/run` on commit 50116f1, it says so. Limits are the specification's. The pending list holds every row that is not met, with its reason.
+The figures come from `.ci/run` on a clean clone of commit 060d177, all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 39 minutes and 276 CPU-minutes on 8 cores. Limits are the specification's, and the pending list, signoff/pending, holds every row that is not met with its best figure.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0081 | | | met |
-| function_corners | 0.75 to 1.25 MHz | 1.0081 | 0.9670 | 1.0295 | met |
-| trimmed_typical, error at the trimmed code | ±0.5 % | 0.019 (code 62) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % | no value (a warm start drifted by 5.0 %) | no value (a warm run's operating point failed) | no value (a warm start drifted by 3.3 %) | open |
-| code_margin, needed code over 40 samples | 13 to 114 | 33.3 to 66.4 | 34.1 to 69.6 | 32.9 to 63.1 (39 samples) | 119 of 120 samples inside, one stopped |
-| trim_step, block DC / whole circuit | 0.8 % | 0.452 / 0.465 | 0.504 / no value (warm start drifted by 6.0 %) | 3.07 (one DC point off) / no value | open |
-| wake_pairs | 2 % | 0.18 | 0.14 | 0.47 | met |
-| supply_current | 50 uA | 42.5 | | | met |
-| cap_headroom | 150 mV | | 342.9 | | met |
-| pm_mirror_loop, and the project's row at tt and ff | 60 deg | 66.6 | 71.5 | 62.6 | met |
-| pm_diode_loop, and the project's row at tt and ff | 60 deg | 69.3 | 71.6 | 79.6 | met |
-| pm_ptat_loop (PTAT and VBE/R loops) | 60 deg | 71.4, 66.4 | 74.6, 65.4 | 69.4, 66.7 | met |
-| pm_vhi_loop (with and without a capacitor) | 60 deg | 63.5, 66.8 | 65.2, 68.2 | 62.6, 65.9 | met |
-| start_cgen, enable step / supply ramp | 10 us | 13.7 / 18.4 | 18.2 / 18.7 | 12.4 / 18.8 | open |
-| start_ptat, enable step / supply ramp | 10 us | 6.8 / 7.1 | 13.0 / 11.3 | 6.2 / 3.8 | met at tt and ff |
+| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0031 | | | met |
+| function_corners | 0.75 to 1.25 MHz | 1.0031 | 0.9620 | 1.0177 | met |
+| trimmed_typical, error at the trimmed code | ±0.5 % | 0.080 (code 63) | | | met on transistors, the model is not built |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % (stretch 1.5 %) | 1.53 | 1.69 | 1.61 | met, stretch missed |
+| code_margin, needed code over 40 samples | 13 to 114 | 35.8 to 62.2 | 36.3 to 64.8 | 35.5 to 59.5 | met, 120 of 120 samples |
+| trim_step, block DC / whole circuit | 0.8 % | 0.453 / 0.471 | 0.503 / 0.529 | 0.419 / 0.417 | met |
+| wake_pairs | 2 % | 0.15 | 0.22 | 0.04 | met |
+| supply_current | 50 uA | 44.91 | | | met |
+| cap_headroom | 150 mV | | 341.0 | | met |
+| pm_mirror_loop, and the project's row at tt and ff | 60 deg | 82.5 | 86.1 | 80.1 | met |
+| pm_diode_loop, and the project's row at tt and ff | 60 deg | 85.1 | 86.5 | 94.7 | met |
+| pm_ptat_loop (ΔVBE and VBE/R loops) | 60 deg | 76.7, 71.4 | 76.4, 70.5 | 77.1, 70.7 | met |
+| pm_vhi_loop (with and without a capacitor) | 60 deg | 69.6, 73.2 | 72.7, 75.8 | 66.8, 70.6 | met |
+| start_cgen, enable step / supply ramp | 10 us | 10.57 / 9.60 | 12.57 / 11.28 | 9.39 / 8.42 | open |
+| start_ptat, enable step / supply ramp | 10 us | 5.05 / 2.69 | 5.99 / 6.31 | 4.97 / 4.12 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
-| wake_after_start (project's own), enable step / supply ramp | 15 us | 15.4 / 20.3 | 21.4 / 20.3 | 12.3 / 18.9 | open |
+| wake_after_start (project's own), enable step / supply ramp | 15 us | 11.94 / 0.66 | 14.14 / 12.60 | 11.04 / -0.15 | met |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
+| leak_shift (project's own) | 0.5 % | 0.115 | 0.191 | 0.058 | met |
+| ptat_loop_gain (project's own), ΔVBE / VBE/R loop | 40 dB | 56.7 / 51.5 | 58.4 / 53.4 | 45.6 / 51.4 | met |
 
-The PTAT cell was rebuilt for speed in this round (doc/failures.rst, "PTAT cell, speed-up"): a small bias diode, degenerated matched copies, a weak-inversion amplifier pair with a three-unit tail, a zero on gz and a gz kick built from unit devices. Against the local run on commit b132253 before it, the PTAT cell settles in 4 to 13 us instead of 18 to 39 us, the current generator in 12 to 19 us instead of 29 to 43 us, and the wake gate's worst pair is within 0.5 % at every corner instead of 14 to 75 % off. In the earlier `.ci/run` on commit 50116f1 (four-unit tail) the osc deck at ss had stopped on "timestep too small" at the 1-side npn13G2; on 384c8b4 it ran through.
+A wake time below zero means that ready rose before the supply ramp passed 1.069 V. The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. The frequency is nonetheless within 0.3 % of its final value when the wake gate opens. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
-The runs that gave no value: mismatch sample 3 at ff stopped at 4.3 us on "timestep too small" at the PTAT cell's 1-side npn13G2; pvt's warm starts at tt (-20 C, 1.2 V, code 62, after crawling for more than 36 minutes) and ff (code 63) and trimstep's at ss (code 1) and ff (code 0) drifted by 3.3 to 6.0 %, pvt's warm run at ss, -20 C, 1.08 V (code 68) found no operating point, and trimstep's block DC at ff put code 0 on another solution (a step of 3.07 %). They follow from a fault of the simulator options, found afterwards: ngspice's source stepping leaves gmin (1e-11 S here) on every node's diagonal for the analyses that follow it in the same run, which moves the PTAT cell's source current by about 1 % in any warm start or DC sweep whose operating point needed source stepping (doc/failures.rst, "Two operating points of the PTAT cell from the DC solver"; doc/simulator.rst). With gmin and gshunt both at 5e-13 and every bias node held in warm starts, `.ci/run` on a clean clone of commit 0855a9f (stopped by hand before its end) met trim_step at every corner (0.468, 0.535 and 0.407 % whole circuit at tt, ss and ff), but the stability bench's power-down operating point failed at ss, so those options were reverted and the figures in the table are from the configuration as it stands. The stretch goal of ±1.5 % over temperature and supply was not measured.
-
-The mismatch budget by contributor is in doc/mismatch.rst; it was run on the cell before this round's speed-up and not again.
-
-The first whole-circuit deck, osc at tt_27C_1v20 for 41 us, took 184 s on one thread when run alone with `signoff sim` on commit 95fd25f (4.5 s per simulated microsecond, against the plan's 5 s).
-
-The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The weights solve 2·p1 − p2 = α and 2·p1² − p2² = α: p1 = 1.05 and p2 = −0.10 for 2.19, and p1 = 1 and p2 = 0 for 2.0. The design uses p1 = 1 and p2 = 0, a purely PTAT V_R1 and a constant swing, and the pvt figures of the local `signoff run` on commit b132253 (1.60 % at tt, 2.12 % at ff) show what that leaves; the clean-clone runs of this round gave none.
+The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.6 to 2.3 % above that at 1.2 V at every corner, a supply dependence that is not yet traced to its device.
 
 ![osc at typical](doc/osc_tt.png)
 
-The plot is the osc bench at tt_27C_1v20 from the same `.ci/run` on commit 384c8b4, drawn by `python3 -m lasosc.plot`.
+The plot is the osc bench at tt_27C_1v20 from the same `.ci/run`, drawn by `python3 -m lasosc.plot`.
 
 ## Use
 
