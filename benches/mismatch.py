@@ -103,9 +103,10 @@ def pair(corner, first=64, second=65):
     if second != first ^ 1:
         raise BenchError(f"codes {first} and {second} must differ in bit 0 alone")
     levels = ["{vdd}" if code & 1 else "0" for code in (first, second)]
-    lines = trim_sources(first).splitlines()
-    lines[0] = f"vt0 tx0 0 pwl(0 {levels[0]} {STOP_US}u {levels[0]} {STOP_US + 0.001:g}u {levels[1]})"
-    trim = "\n".join(lines)
+    switched = f"vt0 tx0 0 pwl(0 {levels[0]} {STOP_US}u {levels[0]} {STOP_US + 0.001:g}u {levels[1]})"
+    trim = trim_sources(first).replace(f"vt0 tx0 0 {levels[0]}\n", switched + "\n", 1)
+    if switched not in trim:
+        raise BenchError("trim pin t0's source not found")
     points = (("1", first, CHECK_US, STOP_US), ("2", second, STOP_US + STEP_US - STEP_CHECK_US, STOP_US + STEP_US))
     deck = PAIR.format(header=corner.header, cells=corner.netlist, bias=bias(enable=True), trim=trim,
                        first=first, second=second, stop2=STOP_US + STEP_US, measures=measures(points))

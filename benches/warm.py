@@ -103,6 +103,12 @@ def measure(path, name, supply, settled, stop_us, first):
     time = plot.time
     phi = plot["v(xdut.phi)"]
 
+    def hold(value, where):
+        offset = abs(value / settled - 1)
+        if offset > SETTLED_SHARE:
+            raise BenchError(f"{name}: discharge current {value * 1e6:.4f} uA {where}, {offset:.2%} from the "
+                             f"bias blocks' own {settled * 1e6:.4f} uA")
+
     # averages over 1 us step over the discharge current's short dips at each event
     current = np.abs(plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"])
     last = time_average(time, current, time[-1] - 1e-6, time[-1])
@@ -111,20 +117,14 @@ def measure(path, name, supply, settled, stop_us, first):
         drift = abs(start / last - 1)
         if drift > 0.01:
             raise BenchError(f"{name}: discharge current moved {drift:.1%} from its warm-start value")
-    offset = abs(last / settled - 1)
-    if offset > SETTLED_SHARE:
-        raise BenchError(f"{name}: discharge current {last * 1e6:.4f} uA at the end, {offset:.2%} from the "
-                         f"bias blocks' own {settled * 1e6:.4f} uA")
+    hold(last, "at the end")
 
     rising = periods.rising_edges(time, phi, supply / 2)
     if len(rising) < SETTLE_PAIRS + AVERAGE_PAIRS + 1:
         raise BenchError(f"{name}: {len(rising)} rising edges of phi in {stop_us} us")
     if first is None:
         window = rising[-(AVERAGE_PAIRS + 1):]
-        held = time_average(time, current, window[0], window[-1])
-        if abs(held / settled - 1) > SETTLED_SHARE:
-            raise BenchError(f"{name}: discharge current {held * 1e6:.4f} uA over the last pairs, "
-                             f"{abs(held / settled - 1):.2%} from the bias blocks' own {settled * 1e6:.4f} uA")
+        hold(time_average(time, current, window[0], window[-1]), "over the last pairs")
     else:
         window = rising[SETTLE_PAIRS:SETTLE_PAIRS + AVERAGE_PAIRS + 1]
     try:
