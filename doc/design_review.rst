@@ -358,3 +358,8 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - no landing on a machine of 2 cores
      - The whole of CI within 150 CPU-minutes, with wall and CPU time printed.
      - The wall and CPU time that .ci/run prints (exists). Open: 40 minutes and 276 CPU-minutes on the clean clone of commit 060d177 (Design failures, CI time).
+   * - 31
+     - code_margin's codes come from the frequency equation, 3.4 to 7.3 % above the whole circuit at code 64, so they sit 10 to 15 codes below the transistor trim.
+     - a misleading trim window
+     - Said beside the row in the README.
+     - README (done).

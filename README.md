@@ -64,7 +64,7 @@ The figures come from `.ci/run` on a clean clone of commit 060d177, all from tra
 | function_corners | 0.75 to 1.25 MHz | 1.0031 | 0.9620 | 1.0177 | met |
 | trimmed_typical, error at the trimmed code | ±0.5 % | 0.080 (code 63) | | | met on transistors, the model is not built |
 | trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % (stretch 1.5 %) | 1.53 | 1.69 | 1.61 | met, stretch missed |
-| code_margin, needed code over 40 samples | 13 to 114 | 35.8 to 62.2 | 36.3 to 64.8 | 35.5 to 59.5 | met, 120 of 120 samples |
+| code_margin, needed code over 40 samples | 13 to 114 | 35.8 to 62.2 | 36.3 to 64.8 | 35.5 to 59.5 | met, 120 of 120 samples; the codes read 10 to 15 low (below) |
 | trim_step, block DC / whole circuit | 0.8 % | 0.453 / 0.471 | 0.503 / 0.529 | 0.419 / 0.417 | met |
 | wake_pairs | 2 % | 0.15 | 0.22 | 0.04 | met |
 | supply_current | 50 uA | 44.91 | | | met |
@@ -80,6 +80,8 @@ The figures come from `.ci/run` on a clean clone of commit 060d177, all from tra
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 | leak_shift (project's own) | 0.5 % | 0.115 | 0.191 | 0.058 | met |
 | ptat_loop_gain (project's own), ΔVBE / VBE/R loop | 40 dB | 56.7 / 51.5 | 58.4 / 53.4 | 45.6 / 51.4 | met |
+
+code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, 3.4 to 7.3 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 10 (ff), 14 (tt) and 15 codes (ss) at the equation's own step per code. At tt its needed code without mismatch is 49.6, where the trim bench lands on code 63 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). The ranges above are therefore no production trim window.
 
 A wake time below zero means that ready rose before the supply ramp passed 1.069 V. The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. The frequency is nonetheless within 0.3 % of its final value when the wake gate opens. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
