@@ -1,6 +1,6 @@
 """Bias start-up on the whole circuit, from an enable step and from a supply ramp with en high.
 
-The two cases run as separate decks, because the co-simulated sequencer allows one d_cosim
+The cases run as separate decks, because the co-simulated sequencer allows one d_cosim
 instance per ngspice process.
 """
 
@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.common import BenchError, Corner, cosim_text, fail, run, trim_sources
-from lasosc import raw
+from lasosc import periods, raw
 
 ENABLE_US = 1.0
 
@@ -33,10 +33,10 @@ xload clkb clk vdd 0 sg13g2_inv_1
 
 .tran 5n {stop}u
 .control
-save v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
+save v(vdd) v(ready) v(clk) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
 run
 echo "conditions: temp $temp C, code 64, {case}"
-write {name}.raw v(vdd) v(ready) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
+write {name}.raw v(vdd) v(ready) v(clk) @n.xdut.xcgen.xdd.nsg13_lv_nmos[ids] @n.xdut.xptat.xosrc.nsg13_lv_pmos[ids]
 .endc
 .end
 """
@@ -48,6 +48,13 @@ CASES = {
     "ramp": ("20 us supply ramp with en tied high", "pwl(0 0 20u {vdd})",
              "pwl(0 0 20u {vdd})", 48),
 }
+
+# At the slow corner the enable step is also run at the top of the supply range, where v_hi has
+# the furthest to slew. That case judges only the pairs that the wake gate passes.
+HIGH_SUPPLY = {"ss": 1.32}
+
+# the final frequency is the mean over the last FINAL_US of the run
+FINAL_US = 10
 
 
 # The discharge current dips for a few ns at every event, while its drain node is open, so
@@ -77,46 +84,84 @@ def settling(time, values, start):
     return max(0.0, last - start), True
 
 
-def case(corner, name):
-    """Runs one start-up case and returns its figure lines."""
+def passed_pairs(time, clk, ready, supply, start, stop):
+    """Worst deviation of a clk period that the wake gate passed after start from the mean of
+    the run's last FINAL_US, in percent, with the time of that period's first edge."""
+    level = supply[-1] / 2
+    edges = periods.rising_edges(time, clk, level)
+    final = edges[edges >= stop - FINAL_US * 1e-6]
+    if len(final) < 5:
+        raise BenchError(f"{len(final)} clk edges in the last {FINAL_US} us, at least 5 needed")
+    frequency = (len(final) - 1) / (final[-1] - final[0])
+
+    # a period is passed when ready stays high from its first edge to its last
+    falls = periods.edges(time, ready, level).falling
+    worst, at = 0.0, None
+    for first, last in zip(edges[:-1], edges[1:]):
+        if first < start or np.any((falls > first) & (falls < last)):
+            continue
+        error = (1 / (last - first) / frequency - 1) * 100
+        if abs(error) > abs(worst):
+            worst, at = error, first
+    if at is None:
+        raise BenchError("the wake gate passed no whole clk period")
+    return abs(worst), at, frequency
+
+
+def case(corner, name, high=None):
+    """Runs one start-up case and returns its figure lines; with high, the enable step at that
+    supply, judged on the passed pairs alone."""
     description, supply, enable, stop = CASES[name]
-    deck = DECK.format(case=description, header=corner.header, cells=corner.netlist, cosim=cosim_text(),
-                       supply=supply, enable=enable, trim=trim_sources(64), stop=stop, name=name)
-    folder = corner.folder / name
-    run(deck, folder, name)
-    plot = raw.read(folder / f"{name}.raw")
+    header = corner.header
+    label = name
+    if high is not None:
+        header = corner.header_at(vdd=high)
+        description = f"{description} at {high:g} V"
+        label = f"{name}_" + f"{high:g}".replace(".", "v")
+    deck = DECK.format(case=description, header=header, cells=corner.netlist, cosim=cosim_text(),
+                       supply=supply, enable=enable, trim=trim_sources(64), stop=stop, name=label)
+    folder = corner.folder / label
+    run(deck, folder, label)
+    plot = raw.read(folder / f"{label}.raw")
     time = plot.time
     if name == "enable":
         start = ENABLE_US * 1e-6
     else:
         above = np.nonzero(plot["v(vdd)"] >= RAMP_START_V)[0]
         if not len(above):
-            raise BenchError(f"{name}: supply never reached {RAMP_START_V} V")
+            raise BenchError(f"{label}: supply never reached {RAMP_START_V} V")
         start = time[above[0]]
     discharge = plot["i(@n.xdut.xcgen.xdd.nsg13_lv_nmos[ids])"]
     ptat = plot["i(@n.xdut.xptat.xosrc.nsg13_lv_pmos[ids])"]
     ready = np.nonzero(plot["v(ready)"] > plot["v(vdd)"] / 2)[0]
     if not len(ready):
-        raise BenchError(f"{name}: ready never rose in {stop} us")
-    lines = [f"# {name}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
-             f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end"]
-    for figure, label, current in (("cgen_us", "I_dis", discharge), ("ptat_us", "I_R1 source", ptat)):
-        value, flat = settling(time, current, start)
-        if not flat:
-            lines.append(f"# {name}: {label} still moving by more than {FLAT:.1%} over the last {FLAT_US} us, "
-                         f"so {figure} is the run's length after the start, a lower bound")
-        lines.append(f"{figure} = {value * 1e6:.3f}")
-    lines.append(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")
+        raise BenchError(f"{label}: ready never rose in {stop} us")
+    error, at, frequency = passed_pairs(time, plot["v(clk)"], plot["v(ready)"], plot["v(vdd)"], start, stop * 1e-6)
+    lines = [f"# {label}: from {start * 1e6:.3f} us, I_dis {abs(discharge[-1]) * 1e6:.4f} uA, "
+             f"I_R1 source {abs(ptat[-1]) * 1e6:.4f} uA at the end, ready at {time[ready[0]] * 1e6:.3f} us",
+             f"# {label}: final {frequency / 1e6:.5f} MHz, worst passed pair at {at * 1e6:.3f} us"]
+    if high is None:
+        for figure, current_label, current in (("cgen_us", "I_dis", discharge), ("ptat_us", "I_R1 source", ptat)):
+            value, flat = settling(time, current, start)
+            if not flat:
+                lines.append(f"# {label}: {current_label} still moving by more than {FLAT:.1%} over the last "
+                             f"{FLAT_US} us, so {figure} is the run's length after the start, a lower bound")
+            lines.append(f"{figure} = {value * 1e6:.3f}")
+        lines.append(f"wake_us = {(time[ready[0]] - start) * 1e6:.3f}")
+    lines.append(f"wake_pairs_pct = {error:.4f}")
     return lines
 
 
 def main():
     corner = Corner()
-    corner.conditions(code=64, cases="enable step, 20 us supply ramp with en high")
+    runs = [(name, None) for name in CASES]
+    if corner.process in HIGH_SUPPLY:
+        runs.append(("enable", HIGH_SUPPLY[corner.process]))
+    corner.conditions(code=64, cases=", ".join(name if high is None else f"{name} at {high:g} V" for name, high in runs))
 
     # one ngspice process a case, side by side, each in its own folder
-    with ThreadPoolExecutor(len(CASES)) as pool:
-        results = list(pool.map(lambda name: case(corner, name), CASES))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        results = list(pool.map(lambda entry: case(corner, *entry), runs))
     for lines in results:
         print("\n".join(lines))
 

@@ -363,3 +363,8 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - a misleading trim window
      - Said beside the row in the README.
      - README (done).
+   * - 32
+     - bias_good released the sequencer on a partial or inverted swing, so the wake gate passed clk bursts at about 74 MHz on supply ramps.
+     - blocks wake_pairs
+     - Open: waiting for the bias needs a start-up within about 5 us.
+     - bias_start, row wake_pairs_start (open).

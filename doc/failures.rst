@@ -112,6 +112,19 @@ In bias_start with the PTAT cell of commit dbe9403, I_dis no longer overshoots, 
 
 With the VBE/R amplifier's faster tail (see "Slew of gz after the kick"), I_dis settles in 10.58 and 9.60 us at tt, 12.57 and 11.28 us at ss and 9.39 and 8.42 us at ff (`.ci/run` on a clean clone of commit 5f3d402). In block transients at ss, -20 C, 1.08 V, gz and v_hi are final about 9 us after enable, and then g1 and g3 rise together, by about 0.14 V, for another 6 us. That is the core's slow mode, which no change of the kick or the loops above has shortened. start_cgen stays open.
 
+bias_good before the bias is final
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_good is a copy of I_dis against an eighth of I_Z (cur_ok) and a latch that v_hi leading v_lo by about 25 mV sets and that en low or loss of cur_ok clears. Neither test says that the bias is final. On bias_start's 20 us supply ramp at tt, cur_ok read true at 10 us with both currents near zero, and bias_good rose and fell five times before the bias ran. At 18.18 us it released the sequencer with v_hi 100 mV below the divider's top and 75 mV above v_lo. v_hi then fell below v_lo, the oscillator ran at about 74 MHz, and the wake gate passed seven clk pulses 13.6 ns apart before ready fell again; the clock started properly at 29.6 us. The same release on a small lead of v_hi passed pairs 30.3 % off after an enable step at ss, -20 C, 1.32 V, and 6.0 % off on the 100 us ramp of slow_ramp_wake (bias_start's decks with the nodes saved, runs outside the benches on commit e56c765). bias_start now judges every period that the gate passes against the mean of the run's last 10 us, in its enable step and ramp at every corner and in an enable step at 1.32 V at the slow corner (row wake_pairs_start, open).
+
+The plan's test, v_hi within 10 mV of the divider's top with the current test, was not kept, because the bias blocks come near their final values too late for the wake gate to open within wake_after_start's 15 us once bias_good waits for them. In transients of the bias blocks in the reset state at code 64, v_hi first holds within 10 mV of the top for 0.5 us at 8.6 us after enable at tt and 10.3 us at ss, 1.08 V. I_Z falls to 58 % (ss) and 65 % (tt) of its final value after the gz kick lets go and comes back at about 10 % a microsecond, as the VBE/R amplifier's tail slews gz, and v_hi trails the rising top by 25 to 50 mV. The wake gate's 16 half-periods take another 8.3 us at ss, so ready would rise 16.9 us (tt) and 18.6 us (ss) after enable, estimated by integrating the frequency that I_dis and the swing imply. The present 11.9 and 14.1 us meet the row only because bias_good releases while I_dis and the swing are both partial. Trials, none kept:
+
+1. The plan's test in transistors: a window of two comparators on v_hi and the divider's top with a 4:3 input ratio, held through a 1 us filter, and the current test raised to one and a half I_Z until bias_good rises. In bias-block transients bias_good rose 7.3 to 10.5 us after enable, for an estimated ready at 15.7 us (tt), 17.3 us (ss), 16.7 us (ff, 1.32 V) and 18.7 us (ss, 1.32 V). In the whole circuit the same cells gave ready 17.25 us after enable at ss, 1.08 V, with the worst passed pair at 0.06 %, and on the 20 us ramp at tt one clean release and ready 11.74 us after the supply passed 1.069 V, with the worst pair at 0.06 % (bias_start's decks, runs outside the benches). The window's comparators have too little gain to resolve 10 mV, and the flag rose with v_hi 29 mV below the top.
+2. Faster bias nodes under the same test: the v_hi buffer's tail and the VBE/R amplifier's tail each tripled, with the latter's degeneration raised to about 370 kohm, for about 2.5 uA more supply. v_hi then reaches the top 4 us after enable at ss but trails it again by up to 32 mV while I_Z recovers, I_dis is at 27 % 6 us after enable, and the estimated ready is 16.0 us (tt) and 16.9 us (ss).
+3. A gz kick that lands on a copy of I_P, through a clamp diode of 4.8 times the VBE/R device at twelve times I_P, and a kick comparator with 30 units instead of 20, each in bias-block transients at the three corners. I_Z still overshot, to 140 to 188 % with the clamp and 105 to 121 % with 30 units, then fell to between 45 and 85 %, and came back no faster.
+
+The mend waits for the start-up that the plan budgets, the PTAT cell and the current generator within 1 % 5 us after enable with bias_good by then, which start_cgen also waits for. Until then bias_good is unchanged, and wake_pairs_start and slow_ramp_wake stay on the pending list.
+
 High-threshold buffer
 ---------------------
 

@@ -77,13 +77,14 @@ The figures come from `.ci/run` on a clean clone of commit 060d177, all from tra
 | start_ptat, enable step / supply ramp | 10 us | 5.05 / 2.69 | 5.99 / 6.31 | 4.97 / 4.12 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
 | wake_after_start (project's own), enable step / supply ramp | 15 us | 11.94 / 0.66 | 14.14 / 12.60 | 11.04 / -0.15 | met |
+| wake_pairs_start (project's own), periods passed in bias_start's enable step / ramp | 2 % | 0.16 / 7246 | 0.24 / 0.03, and 30.3 at 1.32 V | 0.04 / 7828 | open |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 | leak_shift (project's own) | 0.5 % | 0.115 | 0.191 | 0.058 | met |
 | ptat_loop_gain (project's own), ΔVBE / VBE/R loop | 40 dB | 56.7 / 51.5 | 58.4 / 53.4 | 45.6 / 51.4 | met |
 
 code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, 3.4 to 7.3 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 10 (ff), 14 (tt) and 15 codes (ss) at the equation's own step per code. At tt its needed code without mismatch is 49.6, where the trim bench lands on code 63 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). The ranges above are therefore no production trim window.
 
-A wake time below zero means that ready rose before the supply ramp passed 1.069 V. The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. The frequency is nonetheless within 0.3 % of its final value when the wake gate opens. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
+bias_good rises before the bias and the swing are final. After an enable step at the three corners the wake gate still opens with the frequency within 0.3 % of its final value, but on the supply ramp at tt and ff, and after an enable step at ss, -20 C, 1.32 V, it releases the sequencer on a partial or inverted swing and the gate passes a burst of clk pulses (wake_pairs_start, whose figures come from `signoff sim` of bias_start at each corner on the tree that added the row). The ramp's wake times at tt and ff are the ready edges of those bursts, and the one below zero means that ready rose before the supply passed 1.069 V. A bias_good that waits for the bias would put the wake past 15 us at tt and ss (Design failures, bias_good before the bias is final). The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
 The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.6 to 2.3 % above that at 1.2 V at every corner, a supply dependence that is not yet traced to its device.
 
@@ -116,8 +117,8 @@ signoff is a required tool. It runs every bench at its corners and holds each fi
 | trimstep | command, benches/trimstep.py | block DC at all 128 codes, whole circuit at the largest step |
 | mismatch | command, benches/mismatch.py | 40 fixed-seed samples of the bias blocks at codes 64 and 65, in one transient each, into the frequency equation |
 | stability | command, benches/stability.py | loop gain of the mirror, diode, PTAT, VBE/R and v_hi loops by Middlebrook's method |
-| bias_start | command, benches/bias_start.py | enable step (to 31 us) and 20 us supply ramp with en high (to 48 us), whole circuit |
+| bias_start | command, benches/bias_start.py | enable step (to 31 us) and 20 us supply ramp with en high (to 48 us), and at the slow corner an enable step at 1.32 V, whole circuit, with every clk period that the wake gate passes judged against the mean of the last 10 us |
 | leak | command, benches/leak.py | bias blocks at code 64 with rshunt 1e12 and 1e11 into the frequency equation |
 | seq_bench, seq_reset | command | self-checking sequencer testbench and reset test in Icarus |
 
-Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high. Such a run fails if its discharge current moves by more than 1 % in the run, or if it ends more than 0.2 % from the bias blocks' own settled current at the same code, temperature and supply. A point whose warm operating point needed a failed stepping runs instead from an enable step to 31 us, and its frequency is taken over the last two pairs, with the same check of the discharge current. pvt's grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side, each ngspice process on one thread in its own folder.
+Command benches build their decks from the netlist and header that signoff gives them, run one ngspice process on one thread in their own folder, and exit non-zero when a simulation or a measurement fails. Warm runs start from the operating point with en high. Such a run fails if its discharge current moves by more than 1 % in the run, or if it ends more than 0.2 % from the bias blocks' own settled current at the same code, temperature and supply. A point whose warm operating point needed a failed stepping runs instead from an enable step to 31 us, and its frequency is taken over the last two pairs, with the same check of the discharge current. pvt's grid, the trim window, trimstep's two warm runs, bias_start's cases and the stability loops run side by side, each ngspice process on one thread in its own folder.
