@@ -122,6 +122,7 @@ The plan's test, v_hi within 10 mV of the divider's top with the current test, w
 1. The plan's test in transistors: a window of two comparators on v_hi and the divider's top with a 4:3 input ratio, held through a 1 us filter, and the current test raised to one and a half I_Z until bias_good rises. In bias-block transients bias_good rose 7.3 to 10.5 us after enable, for an estimated ready at 15.7 us (tt), 17.3 us (ss), 16.7 us (ff, 1.32 V) and 18.7 us (ss, 1.32 V). In the whole circuit the same cells gave ready 17.25 us after enable at ss, 1.08 V, with the worst passed pair at 0.06 %, and on the 20 us ramp at tt one clean release and ready 11.74 us after the supply passed 1.069 V, with the worst pair at 0.06 % (bias_start's decks, runs outside the benches). The window's comparators have too little gain to resolve 10 mV, and the flag rose with v_hi 29 mV below the top.
 2. Faster bias nodes under the same test: the v_hi buffer's tail and the VBE/R amplifier's tail each tripled, with the latter's degeneration raised to about 370 kohm, for about 2.5 uA more supply. v_hi then reaches the top 4 us after enable at ss but trails it again by up to 32 mV while I_Z recovers, I_dis is at 27 % 6 us after enable, and the estimated ready is 16.0 us (tt) and 16.9 us (ss).
 3. A gz kick that lands on a copy of I_P, through a clamp diode of 4.8 times the VBE/R device at twelve times I_P, and a kick comparator with 30 units instead of 20, each in bias-block transients at the three corners. I_Z still overshot, to 140 to 188 % with the clamp and 105 to 121 % with 30 units, then fell to between 45 and 85 %, and came back no faster.
+4. A switch that ties the node of gz's compensation capacitor to gz while the kick runs, with the v_hi buffer's tail doubled. Without it the 15 pF capacitor, left behind the 78 kohm zero resistor by the kick's fast edge, discharges into gz once the kick lets go, and that is what drops I_Z to 58 %. With the switch I_Z falls to no less than 88 %, but it overshoots to 134 to 168 % first, I_dis settles no faster (12.8 us at ss in bias-block transients), and the estimated ready is 15.2 us (tt), 15.6 us (ss) and 14.2 us (ff), with I_dis at 45 % when bias_good rises at ss.
 
 The mend waits for the start-up that the plan budgets, the PTAT cell and the current generator within 1 % 5 us after enable with bias_good by then, which start_cgen also waits for. Until then bias_good is unchanged, and wake_pairs_start and slow_ramp_wake stay on the pending list.
 
