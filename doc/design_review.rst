@@ -302,7 +302,7 @@ Fourth reading: the matched bias core, measured
 
 The tree with the matched bias core was run on a clean clone, and its bias blocks were rerun with changed shunt conductances. That `.ci/run` ended SIGNOFF OPEN with 15 of 25 items after 66 minutes and 273 CPU-minutes on 8 cores. Cases 27 to 30 were then worked on the revised plan with short runs of single npn13G2 instances and of a PTAT loop. No requirement was eased.
 
-The last column gives each case's state after the rebuilt PTAT cell, from `.ci/run` on clean clones of commits b76cf66, 5f3d402 and 060d177.
+The last column gives each case's state after the rebuilt PTAT cell, from `.ci/run` on clean clones of commits b76cf66, 5f3d402, 060d177 and 7bc414e.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,7 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - CI took 85 minutes on the last landing and 66 minutes on the clean clone of this reading, where one warm run of pvt alone crawled for about 45 minutes. CI must also land on a machine of 2 cores within its 120 minutes.
      - no landing on a smaller machine
      - CI within 30 minutes on 8 cores and within 150 CPU-minutes, with both times printed.
-     - The wall and CPU time that .ci/run prints (exists). Open: 40 minutes and 276 CPU-minutes on the clean clone of commit 060d177 (Design failures, CI time).
+     - The wall and CPU time that .ci/run prints (exists). Open: 67 minutes and 461 CPU-minutes on the clean clone of commit 7bc414e, 40 minutes and 276 CPU-minutes on commit 060d177 (Design failures, CI time).
    * - 27
      - gshunt reaches the matrix only at the end of gmin stepping. With gshunt at 1e-11 a single npn13G2 did not move at -20 and 27 C, where its operating point converged directly, so a leakage check built on gshunt would pass without being exercised.
      - the leakage check could not fail
@@ -357,7 +357,7 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - 200 CPU-minutes on 2 cores is 100 minutes even with perfect packing, and trim, pvt, the model, DRC, LVS and the flow do not pack perfectly.
      - no landing on a machine of 2 cores
      - The whole of CI within 150 CPU-minutes, with wall and CPU time printed.
-     - The wall and CPU time that .ci/run prints (exists). Open: 40 minutes and 276 CPU-minutes on the clean clone of commit 060d177 (Design failures, CI time).
+     - The wall and CPU time that .ci/run prints (exists). Open: 67 minutes and 461 CPU-minutes on the clean clone of commit 7bc414e, 40 minutes and 276 CPU-minutes on commit 060d177 (Design failures, CI time).
    * - 31
      - code_margin's codes come from the frequency equation, 3.4 to 7.3 % above the whole circuit at code 64, so they sit 10 to 15 codes below the transistor trim.
      - a misleading trim window

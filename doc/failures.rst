@@ -504,10 +504,10 @@ Ten of 40 mismatch samples at typical failed to find an operating point, with a 
 CI time
 -------
 
-Every figure of the specification comes from transistor-level runs, and the whole circuit runs at about 3.4 ms per Newton iteration on one thread. Of that, 85 % is device evaluation: about 6.4 us for each PSP instance, 3.8 us for each npn13G2 and 0.8 us for each rppd, per iteration (measured on 100 instances of each), and the whole circuit has about 450 PSP instances. A warm run of 6.5 us takes about 22,700 iterations, and a start-up of the bias blocks alone about 6,000, almost all of them in the first microseconds after enable. `.ci/run` on a clean clone of commit dbe9403 took 66 minutes and 273 CPU-minutes, on commit b76cf66 44 minutes and 305 CPU-minutes, and on commit 060d177 40 minutes and 276 CPU-minutes, against 30 minutes and 150 CPU-minutes. These were tried:
+Every figure of the specification comes from transistor-level runs, and the whole circuit runs at about 3.4 ms per Newton iteration on one thread. Of that, 85 % is device evaluation: about 6.4 us for each PSP instance, 3.8 us for each npn13G2 and 0.8 us for each rppd, per iteration (measured on 100 instances of each), and the whole circuit has about 450 PSP instances. A warm run of 6.5 us takes about 22,700 iterations, and a start-up of the bias blocks alone about 6,000, almost all of them in the first microseconds after enable. `.ci/run` on a clean clone of commit dbe9403 took 66 minutes and 273 CPU-minutes, on commit b76cf66 44 minutes and 305 CPU-minutes, on commit 060d177 40 minutes and 276 CPU-minutes, and on commit 7bc414e 67 minutes and 461 CPU-minutes, against 30 minutes and 150 CPU-minutes. The last run had one more whole-circuit case, bias_start's enable step at 1.32 V at ss, and the same leak run took 41 s on this machine before it and 51 s after it, so part of the rise is the machine's own speed. These were tried:
 
 1. The pvt grid, the trim window, trimstep's two warm runs, bias_start's two cases and the stability loops run side by side (commits 4558cc6 and 5a521e2). That brought the wall time from 66 to 44 minutes but not the CPU time, which the rebuilt PTAT cell's 64 npn13G2 and its folded-cascode amplifier raised.
 2. Each mismatch sample now runs codes 64 and 65 in one transient, with the second code switched in after the first has settled, since a one-code step costs a few hundred iterations against about 6,000 for a start-up (same needed code, 44.77, for seed 1 at tt). bias_start stops at 31 us after an enable step and at 48 us on the ramp instead of 50 us, and reports a settling time as a lower bound when the current is still moving at the end.
 3. Looser simulator settings were measured on a warm run at tt and not taken: reltol at 1e-3 saved 26 % of the iterations but moved f by 0.03 % with 0.02 % between periods, and a largest step of 10 ns saved about 12 % and moved f by 0.014 %. Merging parallel unit devices into multi-finger devices would save only the start-up comparators' 30 or so instances, because the matched units must stay separate instances to keep their own mismatch draws.
 
-The second attempt is in the run on commit 060d177, which also ran six warm points from an enable step at about five times a warm run's cost. The rest is the number of whole-circuit runs that the rows need at three corners: osc, two bias_start cases, the trim search in trim and again in pvt, pvt's eight grid points and trimstep's two runs. ci_time stays on the pending list with the times of the last clean-clone run.
+The second attempt is in the run on commit 060d177, which also ran six warm points from an enable step at about five times a warm run's cost. The rest is the number of whole-circuit runs that the rows need at three corners: osc, bias_start's two cases (three at ss), the trim search in trim and again in pvt, pvt's eight grid points and trimstep's two runs. ci_time stays on the pending list with the times of the last clean-clone run.

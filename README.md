@@ -56,7 +56,7 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 060d177, all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 39 minutes and 276 CPU-minutes on 8 cores. Limits are the specification's, and the pending list, signoff/pending, holds every row that is not met with its best figure.
+The figures come from `.ci/run` on a clean clone of commit 7bc414e, all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 67 minutes and 461 CPU-minutes on 8 cores, and every figure that it shares with the run on commit 060d177 (39 minutes, 276 CPU-minutes) is the same. Limits are the specification's, and the pending list, signoff/pending, holds every row that is not met with its best figure.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
@@ -84,13 +84,13 @@ The figures come from `.ci/run` on a clean clone of commit 060d177, all from tra
 
 code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, 3.4 to 7.3 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 10 (ff), 14 (tt) and 15 codes (ss) at the equation's own step per code. At tt its needed code without mismatch is 49.6, where the trim bench lands on code 63 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). The ranges above are therefore no production trim window.
 
-bias_good rises before the bias and the swing are final. After an enable step at the three corners the wake gate still opens with the frequency within 0.3 % of its final value, but on the supply ramp at tt and ff, and after an enable step at ss, -20 C, 1.32 V, it releases the sequencer on a partial or inverted swing and the gate passes a burst of clk pulses (wake_pairs_start, whose figures come from `signoff sim` of bias_start at each corner on the tree that added the row). The ramp's wake times at tt and ff are the ready edges of those bursts, and the one below zero means that ready rose before the supply passed 1.069 V. A bias_good that waits for the bias would put the wake past 15 us at tt and ss (Design failures, bias_good before the bias is final). The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
+bias_good rises before the bias and the swing are final. After an enable step at the three corners the wake gate still opens with the frequency within 0.3 % of its final value, but on the supply ramp at tt and ff, and after an enable step at ss, -20 C, 1.32 V, it releases the sequencer on a partial or inverted swing and the gate passes a burst of clk pulses (wake_pairs_start). The ramp's wake times at tt and ff are the ready edges of those bursts, and the one below zero means that ready rose before the supply passed 1.069 V. A bias_good that waits for the bias would put the wake past 15 us at tt and ss (Design failures, bias_good before the bias is final). The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
 The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.6 to 2.3 % above that at 1.2 V at every corner, a supply dependence that is not yet traced to its device.
 
 ![osc at typical](doc/osc_tt.png)
 
-The plot is the osc bench at tt_27C_1v20 from the same `.ci/run`, drawn by `python3 -m lasosc.plot`.
+The plot is the osc bench at tt_27C_1v20 from `.ci/run` on commit 060d177, drawn by `python3 -m lasosc.plot`.
 
 ## Use
 
