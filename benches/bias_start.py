@@ -88,24 +88,20 @@ def passed_pairs(time, clk, ready, supply, start, stop):
     """Worst deviation of a clk period that the wake gate passed after start from the mean of
     the run's last FINAL_US, in percent, with the time of that period's first edge."""
     level = supply[-1] / 2
-    edges = periods.rising_edges(time, clk, level)
-    final = edges[edges >= stop - FINAL_US * 1e-6]
-    if len(final) < 5:
-        raise BenchError(f"{len(final)} clk edges in the last {FINAL_US} us, at least 5 needed")
-    frequency = (len(final) - 1) / (final[-1] - final[0])
+    try:
+        frequency = periods.average_frequency(time, clk, level, start=stop - FINAL_US * 1e-6, minimum_pairs=4)
+    except periods.WaveformError as error:
+        raise BenchError(f"clk in the last {FINAL_US} us: {error}") from None
 
-    # a period is passed when ready stays high from its first edge to its last
+    # a period is passed when ready does not fall between its first edge and its last
+    starts, lengths = periods.pair_periods(time, clk, level, start=start)
     falls = periods.edges(time, ready, level).falling
-    worst, at = 0.0, None
-    for first, last in zip(edges[:-1], edges[1:]):
-        if first < start or np.any((falls > first) & (falls < last)):
-            continue
-        error = (1 / (last - first) / frequency - 1) * 100
-        if abs(error) > abs(worst):
-            worst, at = error, first
-    if at is None:
+    passed = np.searchsorted(falls, starts, side="right") == np.searchsorted(falls, starts + lengths, side="left")
+    if not passed.any():
         raise BenchError("the wake gate passed no whole clk period")
-    return abs(worst), at, frequency
+    errors = (1 / (lengths[passed] * frequency) - 1) * 100
+    worst = np.argmax(np.abs(errors))
+    return abs(errors[worst]), starts[passed][worst], frequency
 
 
 def case(corner, name, high=None):
