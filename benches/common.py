@@ -177,9 +177,9 @@ def break_net(text, name, net, instances, suffix="_load"):
 
 # bias blocks in the reset state: both recharge switches closed, I_dis into C_A at v_hi
 BIAS = """
-xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp {ptat}
-xcgen vdd 0 en g3 g1 i_z ib_cgen v_hi v_lo i_dis bias_good {cgen}
-xthr vdd 0 en i_th ib_thr v_hi v_lo {thresholds}
+xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp zk {ptat}
+xcgen vdd 0 en g3 g1 i_z ib_cgen v_hi v_mid zk i_dis bias_good {cgen}
+xthr vdd 0 en i_th ib_thr v_hi v_lo v_mid {thresholds}
 xref vdd 0 v_hi i_dis {rch} {rch} vdd 0 ca cb refcap
 xcmpbias ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u
 vdd vdd 0 {{vdd}}
@@ -228,7 +228,7 @@ def nodeset(path, inside=None, prefix="", card="nodeset", outside=()):
 
 
 # bias nets and blocks that the whole circuit shares with the bias bench, by the same names
-SHARED = ["xptat", "xcgen", "xthr", "g1", "g3", "i_th", "i_z", "ib_cgen", "ib_thr", "v_hi", "v_lo",
+SHARED = ["xptat", "zk", "xcgen", "xthr", "g1", "g3", "i_th", "i_z", "ib_cgen", "ib_thr", "v_hi", "v_lo", "v_mid",
           "i_dis"]
 
 # bias_good's latch and gate stay free, so that the warm start can clear the latch
@@ -268,9 +268,9 @@ def settled_bias(corner, folder, name, code, header=None, stop_us=80):
                          f"and {current * 1e6:.4f} uA at {stop_us} us")
     path = Path(folder) / f"{name}.raw"
     high = float(raw.read(path)["v_hi"].real[-1])
-    held = nodeset(path, inside=[net for net in SHARED if net != "xptat"], prefix="xdut.", card="ic",
+    held = nodeset(path, inside=[net for net in SHARED if net not in ("xptat", "zk")], prefix="xdut.", card="ic",
                    outside=LOGIC)
-    return nodeset(path, inside=["xptat"], prefix="xdut.") + "\n" + held, high, current
+    return nodeset(path, inside=["xptat", "zk"], prefix="xdut.") + "\n" + held, high, current
 
 
 def cosim_text():

@@ -20,7 +20,7 @@ SETTLE_US = 40
 # to find the running state at ss, -20 C.
 CIRCUIT = """{header}
 {cells}
-xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp ptat
+xptat vdd 0 en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp zk ptat
 vg1 g1 0 0.5
 vg3 g3 0 0.62
 xlth i_th i_th 0 0 sg13_lv_nmos w=1u l=26u
@@ -74,7 +74,7 @@ def main():
     settle = SETTLE.format(circuit=CIRCUIT.format(enable="pwl(0 0 1u 0 1.001u {vdd})", **fields),
                            stop=SETTLE_US)
     run(settle, corner.folder, "codes_settle")
-    guide = nodeset(corner.folder / "codes_settle.raw", inside=["xptat"])
+    guide = nodeset(corner.folder / "codes_settle.raw", inside=["xptat", "zk"])
     deck = DECK.format(circuit=CIRCUIT.format(enable="{vdd}", **fields), guide=guide)
     run(deck, corner.folder, "codes")
     data = np.loadtxt(corner.folder / "codes.txt", ndmin=2)

@@ -1,4 +1,4 @@
-.subckt cgen vdd vss en i_r1_src i_r1_snk i_z i_b v_hi v_lo i_dis bias_good
+.subckt cgen vdd vss en i_r1_src i_r1_snk i_z i_b v_hi v_mid zk i_dis bias_good
 
 * enable inverters
 xen1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -59,18 +59,20 @@ xzpd i_z enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbgpd bgc enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; both comparisons read false in power-down, so that a new enable finds the latch inputs low
 xbgi1n cur_okb bgc vss vss sg13_lv_nmos w=0.3u l=1u
 xbgi1p cur_okb bgc vdd vdd sg13_lv_pmos w=0.3u l=1u
-xbgi2n cur_ok cur_okb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbgi2p cur_ok cur_okb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbgi2n cur_ok cur_okb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; cur_ok also waits for the end of the gz kick, because both currents near zero read as a pass
+xbgi2z cur_ok zk vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbgi2p cur_ok cur_okb bgz vdd sg13_lv_pmos w=1.2u l=0.13u
+xbgi2q bgz zk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* bias_good: v_hi above v_lo, with 25 mv of built-in offset
+* bias_good: v_hi above the divider's midpoint, with 25 mv of built-in lead
 xvt vtail i_b vss vss sg13_lv_nmos w=2u l=4u     ; 0.25 uA
-xvh vx v_hi vtail vss sg13_lv_nmos w=1u l=1u     ; half width: v_hi must lead by n*ut*ln 2
-xvl vo v_lo vtail vss sg13_lv_nmos w=2u l=1u
+xvh vx v_hi vtail vss sg13_lv_nmos w=2u l=4u     ; half width: v_hi must lead v_mid by n*ut*ln 2, 8 um2 for 1.7 mv sigma of the pair
+xvl vo v_mid vtail vss sg13_lv_nmos w=4u l=4u
 xvld1 vx vx vdd vdd sg13_lv_pmos w=1u l=2u
 xvld2 vo vx vdd vdd sg13_lv_pmos w=1u l=2u
 xvpd vx en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xvopd vo enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xvi1n volt_okb vo vss vss sg13_lv_nmos w=0.3u l=1u
+xvi1n volt_okb i_b vss vss sg13_lv_nmos w=0.5u l=4u  ; 60 na sink, a second stage for xvi1p: vo's low level is vtail, which sits near 0.5 v at ff, 85 c with the inputs at the divider's midpoint
 xvi1p volt_okb vo vdd vdd sg13_lv_pmos w=0.3u l=1u
 xvi2n volt_ok volt_okb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvi2p volt_ok volt_okb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -119,6 +121,7 @@ cw_kd3b kd3b vss 2f
 cw_bgc bgc vss 2f
 cw_cur_okb cur_okb vss 2f
 cw_cur_ok cur_ok vss 2f
+cw_bgz bgz vss 2f
 cw_vtail vtail vss 2f
 cw_vx vx vss 2f
 cw_vo vo vss 2f

@@ -1,9 +1,9 @@
 .subckt lasosc vdd vss en t0 t1 t2 t3 t4 t5 t6 clk ready
 
 * bias and current generator
-xptat vdd vss en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp ptat
-xcgen vdd vss en g3 g1 i_z ib_cgen v_hi v_lo i_dis bias_good cgen
-xthr vdd vss en i_th ib_thr v_hi v_lo thresholds
+xptat vdd vss en t0 t1 t2 t3 t4 t5 t6 g3 g1 i_th i_z ib_cgen ib_thr ib_cmp zk ptat
+xcgen vdd vss en g3 g1 i_z ib_cgen v_hi v_mid zk i_dis bias_good cgen
+xthr vdd vss en i_th ib_thr v_hi v_lo v_mid thresholds
 
 * capacitors, multiplexers, comparator
 xref vdd vss v_hi i_dis rch_a rch_b dis_a dis_b ca cb refcap
@@ -23,6 +23,8 @@ cw_ib_thr ib_thr vss 2f
 cw_ib_cmp ib_cmp vss 2f
 cw_v_hi v_hi vss 2f
 cw_v_lo v_lo vss 2f
+cw_v_mid v_mid vss 2f
+cw_zk zk vss 2f
 cw_i_dis i_dis vss 2f
 cw_ca ca vss 2f
 cw_cb cb vss 2f
