@@ -115,16 +115,32 @@ With the VBE/R amplifier's faster tail (see "Slew of gz after the kick"), I_dis 
 bias_good before the bias is final
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-bias_good is a copy of I_dis against an eighth of I_Z (cur_ok) and a latch that v_hi leading v_lo by about 25 mV sets and that en low or loss of cur_ok clears. Neither test says that the bias is final. On bias_start's 20 us supply ramp at tt, cur_ok read true at 10 us with both currents near zero, and bias_good rose and fell five times before the bias ran. At 18.18 us it released the sequencer with v_hi 100 mV below the divider's top and 75 mV above v_lo. v_hi then fell below v_lo, the oscillator ran at about 74 MHz, and the wake gate passed seven clk pulses 13.6 ns apart before ready fell again; the clock started properly at 29.6 us. The same release on a small lead of v_hi passed pairs 30.3 % off after an enable step at ss, -20 C, 1.32 V, and 6.0 % off on the 100 us ramp of slow_ramp_wake (bias_start's decks with the nodes saved, runs outside the benches on commit e56c765). bias_start now judges every period that the gate passes against the mean of the run's last 10 us, in its enable step and ramp at every corner and in an enable step at 1.32 V at the slow corner (row wake_pairs_start, open).
+bias_good was a copy of I_dis against an eighth of I_Z (cur_ok) and a latch that v_hi leading v_lo by about 25 mV set and that en low or loss of cur_ok cleared. Neither test said that the bias was final. On bias_start's 20 us supply ramp at tt, cur_ok read true at 10 us with both currents near zero, and bias_good rose and fell five times before the bias ran. At 18.18 us it released the sequencer with v_hi 100 mV below the divider's top and 75 mV above v_lo. v_hi then fell below v_lo, the oscillator ran at about 74 MHz, and the wake gate passed seven clk pulses 13.6 ns apart before ready fell again; the clock started properly at 29.6 us. The same release on a small lead of v_hi passed pairs 30.3 % off after an enable step at ss, -20 C, 1.32 V, and 6.0 % off on the 100 us ramp of slow_ramp_wake (bias_start's decks with the nodes saved, runs outside the benches on commit e56c765). bias_start now judges every period that the gate passes against the mean of the run's last 10 us, in its enable step and ramp at every corner and in an enable step at 1.32 V at the slow corner (row wake_pairs_start).
 
-The plan's test, v_hi within 10 mV of the divider's top with the current test, was not kept, because the bias blocks come near their final values too late for the wake gate to open within wake_after_start's 15 us once bias_good waits for them. In transients of the bias blocks in the reset state at code 64, v_hi first holds within 10 mV of the top for 0.5 us at 8.6 us after enable at tt and 10.3 us at ss, 1.08 V. I_Z falls to 58 % (ss) and 65 % (tt) of its final value after the gz kick lets go and comes back at about 10 % a microsecond, as the VBE/R amplifier's tail slews gz, and v_hi trails the rising top by 25 to 50 mV. The wake gate's 16 half-periods take another 8.3 us at ss, so ready would rise 16.9 us (tt) and 18.6 us (ss) after enable, estimated by integrating the frequency that I_dis and the swing imply. The present 11.9 and 14.1 us meet the row only because bias_good releases while I_dis and the swing are both partial. Trials, none kept:
+The plan's test, v_hi within 10 mV of the divider's top with the current test, was not kept, because the bias blocks come near their final values too late for the wake gate to open within wake_after_start's 15 us once bias_good waits for them. In transients of the bias blocks in the reset state at code 64, v_hi first holds within 10 mV of the top for 0.5 us at 8.6 us after enable at tt and 10.3 us at ss, 1.08 V. I_Z falls to 58 % (ss) and 65 % (tt) of its final value after the gz kick lets go and comes back at about 10 % a microsecond, as the VBE/R amplifier's tail slews gz, and v_hi trails the rising top by 25 to 50 mV. The wake gate's 16 half-periods take another 8.3 us at ss, so ready would rise 16.9 us (tt) and 18.6 us (ss) after enable, estimated by integrating the frequency that I_dis and the swing imply. The 11.9 and 14.1 us of the old test met the row only because bias_good released while I_dis and the swing were both partial. Trials of a test that waits for the bias, none kept:
 
 1. The plan's test in transistors: a window of two comparators on v_hi and the divider's top with a 4:3 input ratio, held through a 1 us filter, and the current test raised to one and a half I_Z until bias_good rises. In bias-block transients bias_good rose 7.3 to 10.5 us after enable, for an estimated ready at 15.7 us (tt), 17.3 us (ss), 16.7 us (ff, 1.32 V) and 18.7 us (ss, 1.32 V). In the whole circuit the same cells gave ready 17.25 us after enable at ss, 1.08 V, with the worst passed pair at 0.06 %, and on the 20 us ramp at tt one clean release and ready 11.74 us after the supply passed 1.069 V, with the worst pair at 0.06 % (bias_start's decks, runs outside the benches). The window's comparators have too little gain to resolve 10 mV, and the flag rose with v_hi 29 mV below the top.
 2. Faster bias nodes under the same test: the v_hi buffer's tail and the VBE/R amplifier's tail each tripled, with the latter's degeneration raised to about 370 kohm, for about 2.5 uA more supply. v_hi then reaches the top 4 us after enable at ss but trails it again by up to 32 mV while I_Z recovers, I_dis is at 27 % 6 us after enable, and the estimated ready is 16.0 us (tt) and 16.9 us (ss).
 3. A gz kick that lands on a copy of I_P, through a clamp diode of 4.8 times the VBE/R device at twelve times I_P, and a kick comparator with 30 units instead of 20, each in bias-block transients at the three corners. I_Z still overshot, to 140 to 188 % with the clamp and 105 to 121 % with 30 units, then fell to between 45 and 85 %, and came back no faster.
 4. A switch that ties the node of gz's compensation capacitor to gz while the kick runs, with the v_hi buffer's tail doubled. Without it the 15 pF capacitor, left behind the 78 kohm zero resistor by the kick's fast edge, discharges into gz once the kick lets go, and that is what drops I_Z to 58 %. With the switch I_Z falls to no less than 88 %, but it overshoots to 134 to 168 % first, I_dis settles no faster (12.8 us at ss in bias-block transients), and the estimated ready is 15.2 us (tt), 15.6 us (ss) and 14.2 us (ff), with I_dis at 45 % when bias_good rises at ss.
 
-The mend waits for the start-up that the plan budgets, the PTAT cell and the current generator within 1 % 5 us after enable with bias_good by then, which start_cgen also waits for. Until then bias_good is unchanged, and wake_pairs_start and slow_ramp_wake stay on the pending list.
+The kept fix does not wait for the bias to be final. It lets the gate open only on a swing and currents from which the oscillator runs slow rather than fast, so that the 16 half-periods that the gate masks cover the rest of the settling.
+
+- cur_ok is held false while the PTAT cell's gz kick runs (zk high), which ends when twenty DAC units of I_Z exceed one unit of I_P, at 50 to 80 % of the final I_Z. Two currents near zero no longer read as a pass.
+- The latch is set by v_hi leading the divider's midpoint (v_mid) by the same built-in 25 mV, instead of v_lo. After a flicker of cur_ok it sets again only on a swing above about two thirds of the divider's present swing.
+- The switch of trial 4 stays, as a PMOS of 0.5/2 um. Without a switch, a bias-block transient at ss, 1.32 V released with I_Z at 44 % and the estimated pairs 28 % off. With 1/0.5 um the kick drove I_Z to three times its final value and ready came 14.88 us after enable at ss, 1.08 V, against 14.43 us with 0.5/2 um, 14.49 us with 0.3/4 um and 14.59 us with 0.5/1 um (whole circuit, bias_start's deck).
+- The v_hi buffer's tail is doubled, to 2 uA, with 187 kohm of degeneration a side that keeps its transconductance, so v_hi slews at about 0.9 V/us. With the old tail ready came 15.31 us after enable at ss, 1.08 V (`signoff sim` of bias_start).
+
+The runs of `signoff sim signoff/lasosc.toml bias_start` at each corner on commit 6149631 give the worst pair that the wake gate passes as 0.050 % (enable step) and 0.082 % (20 us ramp) at tt, 0.017 % and 0.073 % at ss with 0.056 % after an enable step at 1.32 V, and 0.031 % and 0.055 % at ff. ready rises 13.33 and 12.18 us after the start at tt, 14.43 and 13.33 us at ss, and 12.93 and -2.73 us at ff, where ready comes at 0.89 V on the ramp, before the supply passes 1.069 V. bias_start's deck with a 1 us ramp instead (runs outside the benches) passes pairs 0.083 % off at tt with ready 15.80 us after the supply passes 1.069 V, and 0.077 % off at ss, 1.08 V with ready at 17.78 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us) bias_good still rises at about 0.91 V, 14.6 us before the supply reaches 1.069 V, and the gate passes pairs 5.36 % off, because every test of bias_good is a ratio; that case stays on the pending list.
+
+The doubled tail moved the v_hi buffer's systematic offset from -2.6 to +0.9 mV at tt (transients of the bias blocks to 40 us on commits 013c007 and 6149631, outside the benches), the swing from 180.9 to 184.5 mV, and f at code 64 from 1.0031 MHz (.ci/run on commit 7bc414e) to 0.98485 MHz (osc at tt on commit 6149631). The supply current rose from 44.91 to 46.12 uA in the same runs.
+
+In one of 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V (seed 12, runs outside the benches on commit 6149631), ngspice flipped bias_good's latch within one 2.2 ns time step with no input, and bias_good pulsed high for 3.5 ns with v_hi below v_mid. The same deck with time steps of 2 ns or less has no pulse. In the whole circuit such a pulse would release the sequencer's reset for 3.5 ns, and its fall clears the wake gate's count again, as any fall of bias_good does. No simulator option was changed for it.
+
+Low level of the midpoint comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its inputs at the divider's midpoint, the five-transistor comparator of bias_good's voltage test has a low output level equal to its tail node, about 0.5 V at ff, 85 C, 1.08 V. The following inverter read that as high, and bias_good rose with v_hi 90 mV below v_mid (bias-block transient). The inverter's NMOS is now a 60 nA copy of the comparator's bias, so that its PMOS alone decides.
 
 High-threshold buffer
 ---------------------

@@ -9,13 +9,13 @@ This tree holds the first cut in transistors of every analog block, the sequence
 ```
  trim[6:0], en
       |
- +----v-----+  i_r1_src, i_r1_snk, i_z, ib   +---------------------------------+
+ +----v-----+  i_r1_src/snk, i_z, ib, zk     +---------------------------------+
  | ptat     |------------------------------->| cgen: M1/M3, R1, 2:1 mirror,    |
  | I_P, I_Z,|                                | ota_mirror, ota_diode, start-up,|
  | trim DAC |  i_th, ib                      | bias_good                       |
  +----+-----+------------+                   +----+-------------------+--------+
       |                  |                        | i_dis             | bias_good
-      |            +-----v------+  v_hi, v_lo     |                   |
+      |            +-----v------+  v_hi, v_mid    |                   |
       |            | thresholds |-----------------+                   |
       |            +-----+------+                 |                   |
       |                  | v_hi, v_lo       +-----v-----+             |
@@ -45,7 +45,7 @@ V_R1 is set by the PTAT cell's source current alone. The diode amplifier drives 
 | ptat | cells/ptat.spice | ΔVBE cell of 32 npn13G2 of Nx 1 against 32 of Nx 8 at 20 nA or more each, folded-cascode amplifier, degenerated PMOS units, VBE/R loop for I_Z, steered 7-bit DAC, I_R1 source and sink, output copies |
 | cgen | cells/cgen.spice | parent of cgen_core, ota_mirror and ota_diode, MIM compensation, start-up, power-down, I_dis mirror, bias_good |
 | cgen_core | cells/cgen_core.spice | M1/M3 as series stacks of 256 um2, R1 in rppd with its sense tap, 2:1 mirror and M5 of 204 um2 units |
-| thresholds | cells/thresholds.spice | rppd divider carried by i_th, V_lo device, v_hi buffer |
+| thresholds | cells/thresholds.spice | rppd divider carried by i_th with its midpoint v_mid, V_lo device, v_hi buffer |
 | refcap | cells/refcap.spice | C_A and C_B (4.5 pF MOS gates), recharge, discharge and dump switches |
 | chopmux | cells/chopmux.spice | two transmission-gate multiplexers |
 | comparator | cells/comparator.spice | preamplifier, latch with designed hysteresis, output stage |
@@ -84,7 +84,7 @@ The figures come from `.ci/run` on a clean clone of commit 7bc414e, all from tra
 
 code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, 3.4 to 7.3 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 10 (ff), 14 (tt) and 15 codes (ss) at the equation's own step per code. At tt its needed code without mismatch is 49.6, where the trim bench lands on code 63 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). The ranges above are therefore no production trim window.
 
-bias_good rises before the bias and the swing are final. After an enable step at the three corners the wake gate still opens with the frequency within 0.3 % of its final value, but on the supply ramp at tt and ff, and after an enable step at ss, -20 C, 1.32 V, it releases the sequencer on a partial or inverted swing and the gate passes a burst of clk pulses (wake_pairs_start). The ramp's wake times at tt and ff are the ready edges of those bursts, and the one below zero means that ready rose before the supply passed 1.069 V. A bias_good that waits for the bias would put the wake past 15 us at tt and ss (Design failures, bias_good before the bias is final). The discharge current still needs 10.6 to 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
+bias_good rises once the PTAT cell's gz kick has ended and v_hi leads the divider's midpoint, v_mid, by about 25 mV. It falls with en, or when a quarter of I_dis drops below an eighth of I_Z, and a fall clears its latch, which sets again only on the midpoint test. The wake gate therefore opens on a swing of two thirds or more of its final value, with the oscillator below its final frequency, and every pair that it passes in bias_start's cases at the three corners is within 0.09 % of the final frequency (wake_pairs_start). On a slow supply ramp bias_good rises near 0.9 V, because both of its tests are ratios: on the 20 us ramp at ff ready rises at 0.89 V, before the supply passes 1.069 V, which gives the negative wake time, and on a 100 us ramp at ss the gate passes pairs 5.4 % off (slow_ramp_wake, on the pending list). The discharge current needs 11.0 and 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. These figures come from `signoff sim` of bias_start on commit 6149631 (Design failures, bias_good before the bias is final), and the table above is from before that change. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
 The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.6 to 2.3 % above that at 1.2 V at every corner, a supply dependence that is not yet traced to its device.
 
