@@ -22,8 +22,8 @@ xin1 x v_hi s1 vss sg13_lv_nmos w=4u l=1u          ; weak inversion at a common 
 xin2 pg i_th s2 vss sg13_lv_nmos w=4u l=1u
 xrs1 s1 tail vss rppd w=0.5u l=362u                ; 187 kohm a side cuts gm to about a third for the smaller miller capacitor, as 150 kohm did at half the tail
 xrs2 s2 tail vss rppd w=0.5u l=362u
-xld1 x x vdd vdd sg13_lv_pmos w=4u l=2u           ; 0.5 ua per square, the pass device's density: at 1 ua per square the offset's drift from 27 c, 1.2 v to 85 c, 1.08 v turned from -1.8 to +1.8 mv and took trimmed_pvt at ss from 1.77 to 4.23 %
-xld2 pg x vdd vdd sg13_lv_pmos w=4u l=2u
+xld1 x x vdd vdd sg13_lv_pmos w=8u l=4u           ; 0.5 ua per square, the pass device's density, so that the offset holds within 1.7 mv from 27 c, 1.2 v to 85 c, 1.08 v; 32 um2 for 0.55 mv sigma of the pair
+xld2 pg x vdd vdd sg13_lv_pmos w=8u l=4u
 xpd1 x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpd2 pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
