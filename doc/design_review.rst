@@ -302,7 +302,7 @@ Fourth reading: the matched bias core, measured
 
 The tree with the matched bias core was run on a clean clone, and its bias blocks were rerun with changed shunt conductances. That `.ci/run` ended SIGNOFF OPEN with 15 of 25 items after 66 minutes and 273 CPU-minutes on 8 cores. Cases 27 to 30 were then worked on the revised plan with short runs of single npn13G2 instances and of a PTAT loop. No requirement was eased.
 
-The last column gives each case's state after the rebuilt PTAT cell, from `.ci/run` on clean clones of commits b76cf66, 5f3d402, 060d177 and 7bc414e.
+The last column gives each case's state after the rebuilt PTAT cell, from `.ci/run` on clean clones of commits b76cf66, 5f3d402, 060d177, 7bc414e and 264d590.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,7 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - CI took 85 minutes on the last landing and 66 minutes on the clean clone of this reading, where one warm run of pvt alone crawled for about 45 minutes. CI must also land on a machine of 2 cores within its 120 minutes.
      - no landing on a smaller machine
      - CI within 30 minutes on 8 cores and within 150 CPU-minutes, with both times printed.
-     - The wall and CPU time that .ci/run prints (exists). Open: 67 minutes and 461 CPU-minutes on the clean clone of commit 7bc414e, 40 minutes and 276 CPU-minutes on commit 060d177 (Design failures, CI time).
+     - The wall and CPU time that .ci/run prints (exists). Open: 38 minutes and 264 CPU-minutes on the clean clone of commit 264d590 (Design failures, CI time).
    * - 27
      - gshunt reaches the matrix only at the end of gmin stepping. With gshunt at 1e-11 a single npn13G2 did not move at -20 and 27 C, where its operating point converged directly, so a leakage check built on gshunt would pass without being exercised.
      - the leakage check could not fail
@@ -357,7 +357,7 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - 200 CPU-minutes on 2 cores is 100 minutes even with perfect packing, and trim, pvt, the model, DRC, LVS and the flow do not pack perfectly.
      - no landing on a machine of 2 cores
      - The whole of CI within 150 CPU-minutes, with wall and CPU time printed.
-     - The wall and CPU time that .ci/run prints (exists). Open: 67 minutes and 461 CPU-minutes on the clean clone of commit 7bc414e, 40 minutes and 276 CPU-minutes on commit 060d177 (Design failures, CI time).
+     - The wall and CPU time that .ci/run prints (exists). Open: 38 minutes and 264 CPU-minutes on the clean clone of commit 264d590 (Design failures, CI time).
    * - 31
      - code_margin's codes come from the frequency equation, 3.4 to 7.3 % above the whole circuit at code 64, so they sit 10 to 15 codes below the transistor trim.
      - a misleading trim window
@@ -367,12 +367,12 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - bias_good released the sequencer on a partial swing; the wake gate passed clk bursts near 74 MHz on supply ramps.
      - blocks wake_pairs
      - bias_good waits for the gz kick's end and v_hi above v_mid (K1 to K6).
-     - bias_start, wake_pairs_start (met at every corner, 0.017 to 0.082 %).
+     - bias_start, wake_pairs_start (met at every corner, 0.018 to 0.094 %).
 
 Change: bias_good waits for the kick and the midpoint
 -----------------------------------------------------
 
-bias_good's current test is held false while the PTAT cell's gz kick runs, its latch is set by v_hi leading the divider's midpoint v_mid by about 25 mV instead of v_lo, and a PMOS switch ties gz's compensation capacitor to gz during the kick. ptat gains the port zk, thresholds the port v_mid, and cgen takes v_mid and zk in place of v_lo. The change was reviewed by reading, with the specification and the changed plan only, before its sizes were final. The last column's figures come from `signoff sim` of the named benches at each corner on commit 6149631, unless a run is named.
+bias_good's current test is held false while the PTAT cell's gz kick runs, its latch is set by v_hi leading the divider's midpoint v_mid by about 25 mV instead of v_lo, and a PMOS switch ties gz's compensation capacitor to gz during the kick. ptat gains the port zk, thresholds the port v_mid, and cgen takes v_mid and zk in place of v_lo. The change was reviewed by reading, with the specification and the changed plan only, before its sizes were final. The last column's figures come from `.ci/run` on a clean clone of commit 264d590, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -387,7 +387,7 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
      - At ss, -20 C, 1.08 V the kick lets go at about half of I_Z. With the swing at a quarter of its final value, v_hi can lead v_mid by the 25 mV while the oscillator runs at about 2.6 times its final frequency, and the 16 masked half-periods end before the bias settles.
      - blocks row 4
      - No timer was added, because wake_after_start leaves no room for one. The midpoint is taken from the divider's present swing, and the switch keeps the divider's top close to I_Z's own value, so that the oscillator runs below its final frequency while the gate counts.
-     - bias_start at every corner and at ss, 1.32 V, row wake_pairs_start (met: worst passed pair 0.082 % at tt, 0.073 % at ss, 0.056 % at ss, 1.32 V, 0.055 % at ff).
+     - bias_start at every corner and at ss, 1.32 V, row wake_pairs_start (met: worst passed pair 0.094 % at tt, 0.087 % at ss, 0.066 % at ss, 1.32 V, 0.061 % at ff).
    * - K2
      - V_lo is 50 to 105 mV higher at -20 C than at 85 C. If v_hi is clipped below the divider's top at ss, -20 C, 1.08 V, the midpoint test never passes and the oscillator stays in reset.
      - blocks rows 2 and 4
@@ -397,19 +397,19 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
      - On a slow supply ramp every test is a ratio, so bias_good rises on the swing that a supply near 0.9 V allows, and the gate passes pairs at the wrong frequency as the supply rises further.
      - blocks row 4 on slow ramps
      - Open. It needs an absolute headroom test, such as a replica of the i_th source at a low drain voltage.
-     - slow_ramp_wake on the pending list (open: 5.36 % on the 100 us ramp, bias_start's deck run outside the benches).
+     - slow_ramp_wake on the pending list (open: 5.36 % on the 100 us ramp, bias_start's deck run outside the benches on commit 6149631).
    * - K4
      - At ss, -20 C the PMOS switch sees little gate drive near the end of the kick, when gz is near 0.5 V.
      - erodes the start-up time
      - The switch is weak on purpose. A 1/0.5 um switch let the kick carry I_Z to three times its final value, and an NMOS half added to it made the wake at ss later (15.51 us against 14.88 us).
-     - bias_start at ss (start_cgen 12.60 us at ss, open as before; wake 14.43 us).
+     - bias_start at ss (start_cgen 12.57 us at ss, open as before; wake 14.35 us).
    * - K5
      - bias_good at 10 us plus 16 half-periods of 0.52 us puts ready at 18.3 us, past the plan's 15 us and inside the specification's 20 us.
      - erodes the wake margin
      - The project's row wake_after_start holds 15 us at every corner.
-     - bias_start, row wake_after_start (met: 13.33, 14.43 and 12.93 us after an enable step at tt, ss and ff; 12.18, 13.33 and -2.73 us on the 20 us ramp, the last with ready before the supply reached 1.069 V, as K3).
+     - bias_start, row wake_after_start (met: 13.20, 14.35 and 12.80 us after an enable step at tt, ss and ff; 12.06, 13.22 and -2.70 us on the 20 us ramp, the last with ready before the supply reached 1.069 V, as K3).
    * - K6
      - The comparator's 1 um2 input devices give 14 mV of 3-sigma offset against a 25 mV lead.
      - erodes the lead
      - Input devices of 8 and 16 um2, 1.7 mV of sigma for the pair.
-     - 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V, code 64 (seeds 1 to 40, decks of the mismatch bench's kind, run outside the benches on commit 6149631): bias_good rose for good 5.03 to 6.02 us after enable in each, with v_hi 50 to 71 mV above v_mid (82 to 106 mV at the end) and the swing at 66 to 75 % of its final value, so the kick's end, not the lead, decided it. Seed 12 also gave a 3.5 ns pulse at 4.03 us with v_hi below v_mid, from a 2.2 ns time step in which ngspice flipped the latch with no input; with steps of 2 ns or less the same deck has no pulse (Design failures, bias_good before the bias is final).
+     - 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V, code 64 (seeds 1 to 40, decks of the mismatch bench's kind, run outside the benches on the cells of commit 264d590): bias_good rose for good 4.94 to 6.02 us after enable in each, with v_hi 57 to 76 mV above v_mid (83 to 96 mV at the end) and the swing at 69 to 81 % of its final value, so the kick's end, not the lead, decided it. Seeds 15, 20 and 32 also gave one pulse of 6 to 14 ns each, two with v_hi below v_mid, where ngspice flipped the latch with no input at the deck's own time steps; with steps of 2 ns or less the same decks have no pulse (Design failures, bias_good before the bias is final).

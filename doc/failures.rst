@@ -129,18 +129,23 @@ The kept fix does not wait for the bias to be final. It lets the gate open only 
 - cur_ok is held false while the PTAT cell's gz kick runs (zk high), which ends when twenty DAC units of I_Z exceed one unit of I_P, at 50 to 80 % of the final I_Z. Two currents near zero no longer read as a pass.
 - The latch is set by v_hi leading the divider's midpoint (v_mid) by the same built-in 25 mV, instead of v_lo. After a flicker of cur_ok it sets again only on a swing above about two thirds of the divider's present swing.
 - The switch of trial 4 stays, as a PMOS of 0.5/2 um. Without a switch, a bias-block transient at ss, 1.32 V released with I_Z at 44 % and the estimated pairs 28 % off. With 1/0.5 um the kick drove I_Z to three times its final value and ready came 14.88 us after enable at ss, 1.08 V, against 14.43 us with 0.5/2 um, 14.49 us with 0.3/4 um and 14.59 us with 0.5/1 um (whole circuit, bias_start's deck).
-- The v_hi buffer's tail is doubled, to 2 uA, with 187 kohm of degeneration a side that keeps its transconductance, so v_hi slews at about 0.9 V/us. With the old tail ready came 15.31 us after enable at ss, 1.08 V (`signoff sim` of bias_start).
+- The v_hi buffer's tail is doubled, to 2 uA, with 187 kohm of degeneration a side that keeps its transconductance, so v_hi slews at about 0.9 V/us. With the old tail ready came 15.31 us after enable at ss, 1.08 V (`signoff sim` of bias_start). Its mirror loads are 8/4 um, at the pass device's current density (Offset of the v_hi buffer after its tail doubled).
 
-The runs of `signoff sim signoff/lasosc.toml bias_start` at each corner on commit 6149631 give the worst pair that the wake gate passes as 0.050 % (enable step) and 0.082 % (20 us ramp) at tt, 0.017 % and 0.073 % at ss with 0.056 % after an enable step at 1.32 V, and 0.031 % and 0.055 % at ff. ready rises 13.33 and 12.18 us after the start at tt, 14.43 and 13.33 us at ss, and 12.93 and -2.73 us at ff, where ready comes at 0.89 V on the ramp, before the supply passes 1.069 V. bias_start's deck with a 1 us ramp instead (runs outside the benches) passes pairs 0.083 % off at tt with ready 15.80 us after the supply passes 1.069 V, and 0.077 % off at ss, 1.08 V with ready at 17.78 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us) bias_good still rises at about 0.91 V, 14.6 us before the supply reaches 1.069 V, and the gate passes pairs 5.36 % off, because every test of bias_good is a ratio; that case stays on the pending list.
+The clean-clone .ci/run on commit 264d590 gives the worst pair that the wake gate passes as 0.058 % (enable step) and 0.094 % (20 us ramp) at tt, 0.018 % and 0.087 % at ss with 0.066 % after an enable step at 1.32 V, and 0.036 % and 0.061 % at ff. ready rises 13.20 and 12.06 us after the start at tt, 14.35 and 13.22 us at ss, and 12.80 and -2.70 us at ff, where ready comes at 0.89 V on the ramp, before the supply passes 1.069 V. bias_start's deck of that run with a 1 us ramp instead (runs outside the benches) passes pairs 0.093 % off at tt with ready 15.67 us after the supply passes 1.069 V, and 0.087 % off at ss, 1.08 V with ready at 17.67 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On commit 6149631, before the v_hi buffer's loads were resized (below), on the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us) bias_good still rose at about 0.91 V, 14.6 us before the supply reached 1.069 V, and the gate passed pairs 5.36 % off, because every test of bias_good is a ratio; that case stays on the pending list.
 
-The doubled tail moved the v_hi buffer's systematic offset from -2.6 to +0.9 mV at tt (transients of the bias blocks to 40 us on commits 013c007 and 6149631, outside the benches), the swing from 180.9 to 184.5 mV, and f at code 64 from 1.0031 MHz (.ci/run on commit 7bc414e) to 0.98485 MHz (osc at tt on commit 6149631). The supply current rose from 44.91 to 46.12 uA in the same runs.
-
-In one of 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V (seed 12, runs outside the benches on commit 6149631), ngspice flipped bias_good's latch within one 2.2 ns time step with no input, and bias_good pulsed high for 3.5 ns with v_hi below v_mid. The same deck with time steps of 2 ns or less has no pulse. In the whole circuit such a pulse would release the sequencer's reset for 3.5 ns, and its fall clears the wake gate's count again, as any fall of bias_good does. No simulator option was changed for it.
+In 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V (seeds 1 to 40, runs outside the benches on the cells of commit 264d590), ngspice flipped bias_good's latch with no input in seeds 20 and 32 at the deck's own time steps, and bias_good pulsed high for 6.3 and 10.8 ns with v_hi 400 mV below v_mid; in seed 15 it pulsed for 14 ns with v_hi 36 mV above v_mid. The same three decks with time steps of 2 ns or less have one clean rise each, as seed 12 had on commit 6149631. In the whole circuit such a pulse would release the sequencer's reset for some ns, and its fall clears the wake gate's count again, as any fall of bias_good does. No simulator option was changed for it.
 
 Low level of the midpoint comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With its inputs at the divider's midpoint, the five-transistor comparator of bias_good's voltage test has a low output level equal to its tail node, about 0.5 V at ff, 85 C, 1.08 V. The following inverter read that as high, and bias_good rose with v_hi 90 mV below v_mid (bias-block transient). The inverter's NMOS is now a 60 nA copy of the comparator's bias, so that its PMOS alone decides.
+
+Offset of the v_hi buffer after its tail doubled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its tail doubled to 2 uA, the v_hi buffer's 2/2 um mirror loads ran at 1 uA per square against the pass device's 0.5. The buffer's systematic offset (v_hi less i_th) went from -2.63 to +0.91 mV at tt, 27 C, 1.2 V, and its drift to 85 C, 1.08 V, where the pass device has about 0.3 V of headroom, turned from -3.46 to +1.80 mV, so that the swing there grew by 1.4 % where it had shrunk by 1.4 % (transients of the bias blocks to 40 us at code 64 on commits 013c007 and 6149631, outside the benches). f at code 64 fell from 1.0031 to 0.98485 MHz at tt (osc), and the clean-clone .ci/run on commit c3122fb ended SIGNOFF FAIL on trimmed_pvt: 3.26, 4.23 and 1.97 % at tt, ss and ff against 4 %, met before at 1.53, 1.69 and 1.61 %, the worst points at 85 C, 1.08 V.
+
+Loads of 4/2 um restored the density and the drift (-2.46 mV at 27 C, 1.2 V and -4.23 mV at 85 C, 1.08 V), and trimmed_pvt came back to 1.66, 1.77 and 1.61 % (.ci/run on a clean clone of commit 33ff6bd). That run's code_margin samples spread over 29.8 to 81.5 codes, against 35.8 to 62.2 at tt before: at twice the current the loads' transconductance is about 3.5 times the degenerated input pair's, so their threshold mismatch reaches the input nearly twice as strongly. `make budget` with 12 seeds at tt (outside CI) gave the sigma of f for the swing group and for all devices as 1.88 and 2.43 % on commit 013c007 and 2.46 and 3.51 % with the 4/2 um loads. Loads of 8/4 um keep the density with four times the area and give 1.67 and 2.82 % (root sum of squares 2.74 %, against 2.89 % on commit 013c007), with the offset at -2.22 mV at 27 C, 1.2 V and -3.94 mV at 85 C, 1.08 V, and pm_vhi 65.8 to 75.5 degrees (`signoff sim` of stability at each corner on commit 264d590). The clean-clone .ci/run on commit 264d590 gives trimmed_pvt 1.56, 1.93 and 1.31 % at tt, ss and ff, code_margin's samples 34.2 to 74.8 codes, and f at code 64 of 1.0003 MHz at tt.
 
 High-threshold buffer
 ---------------------

@@ -3,7 +3,7 @@ Mismatch budget
 
 The frequency's spread before trim comes from the bias blocks, since the comparator's offset is chopped out of every pair of periods. `make budget` runs the mismatch bench's deck at code 64 at typical, 27 C and 1.2 V, once with every device drawn and once for each group of devices with the others' mismatch switched off (mm_ok=0 on every instance outside the group). The kit still draws every device's numbers in each run, so a group's sample keeps the draws of the full sample with the same seed. The frequency comes from the bench's frequency equation with the blocks' own currents, swing and capacitance.
 
-The table is from `make budget JOBS=8` (40 seeds a group) on the cells of commit 5f3d402: the PTAT core of 32 npn13G2 of Nx 1 against 32 of Nx 8 with its folded-cascode amplifier, and the VBE/R amplifier on a degenerated two-copy tail. Every sample ran.
+The table is from `make budget JOBS=8` (40 seeds a group) on the cells of commit 5f3d402: the PTAT core of 32 npn13G2 of Nx 1 against 32 of Nx 8 with its folded-cascode amplifier, and the VBE/R amplifier on a degenerated two-copy tail. Every sample ran. The v_hi buffer has changed since, to a 2 uA tail and mirror loads of 8/4 um, and the table has not been rerun with 40 seeds. With 12 seeds at tt (`python3 -m benches.budget --samples 12`, outside CI) the swing group gives 1.88 % on commit 013c007 and 1.67 % on commit 264d590, and all devices 2.43 and 2.82 %.
 
 .. list-table::
    :header-rows: 1

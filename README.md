@@ -56,41 +56,41 @@ Every inner net of a cell carries an estimated wire load of 2 fF to vss, named c
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 7bc414e, all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 67 minutes and 461 CPU-minutes on 8 cores, and every figure that it shares with the run on commit 060d177 (39 minutes, 276 CPU-minutes) is the same. Limits are the specification's, and the pending list, signoff/pending, holds every row that is not met with its best figure.
+The figures come from `.ci/run` on a clean clone of commit 264d590, all from transistor-level schematics with estimated wire loads; none is extracted. That run ended SIGNOFF OPEN after 38 minutes and 264 CPU-minutes on 8 cores. Limits are the specification's, and the pending list, signoff/pending, holds every row that is not met with its best figure.
 
 | row | limit | tt 27 C 1.2 V | ss -20 C 1.08 V | ff 85 C 1.32 V | state |
 |---|---|---|---|---|---|
-| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0031 | | | met |
-| function_corners | 0.75 to 1.25 MHz | 1.0031 | 0.9620 | 1.0177 | met |
-| trimmed_typical, error at the trimmed code | ±0.5 % | 0.080 (code 63) | | | met on transistors, the model is not built |
-| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % (stretch 1.5 %) | 1.53 | 1.69 | 1.61 | met, stretch missed |
-| code_margin, needed code over 40 samples | 13 to 114 | 35.8 to 62.2 | 36.3 to 64.8 | 35.5 to 59.5 | met, 120 of 120 samples; the codes read 10 to 15 low (below) |
-| trim_step, block DC / whole circuit | 0.8 % | 0.453 / 0.471 | 0.503 / 0.529 | 0.419 / 0.417 | met |
-| wake_pairs | 2 % | 0.15 | 0.22 | 0.04 | met |
-| supply_current | 50 uA | 44.91 | | | met |
-| cap_headroom | 150 mV | | 341.0 | | met |
+| function_typical, frequency at code 64 | 0.9 to 1.1 MHz | 1.0003 | | | met |
+| function_corners | 0.75 to 1.25 MHz | 1.0003 | 0.9595 | 1.0147 | met |
+| trimmed_typical, error at the trimmed code | ±0.5 % | 0.030 (code 64) | | | met on transistors, the model is not built |
+| trimmed_pvt, worst over -20 to 85 C, 1.08 to 1.32 V | 4 % (stretch 1.5 %) | 1.56 | 1.93 | 1.31 | met, stretch missed |
+| code_margin, needed code over 40 samples | 13 to 114 | 34.4 to 71.3 | 35.0 to 74.8 | 34.2 to 67.6 | met, 120 of 120 samples; the codes read 11 to 16 low (below) |
+| trim_step, block DC / whole circuit | 0.8 % | 0.453 / 0.470 | 0.503 / 0.532 | 0.419 / 0.412 | met |
+| wake_pairs | 2 % | 0.05 | 0.02 | 0.03 | met |
+| supply_current | 50 uA | 46.11 | | | met |
+| cap_headroom | 150 mV | | 341.2 | | met |
 | pm_mirror_loop, and the project's row at tt and ff | 60 deg | 82.5 | 86.1 | 80.1 | met |
 | pm_diode_loop, and the project's row at tt and ff | 60 deg | 85.1 | 86.5 | 94.7 | met |
 | pm_ptat_loop (ΔVBE and VBE/R loops) | 60 deg | 76.7, 71.4 | 76.4, 70.5 | 77.1, 70.7 | met |
-| pm_vhi_loop (with and without a capacitor) | 60 deg | 69.6, 73.2 | 72.7, 75.8 | 66.8, 70.6 | met |
-| start_cgen, enable step / supply ramp | 10 us | 10.57 / 9.60 | 12.57 / 11.28 | 9.39 / 8.42 | open |
-| start_ptat, enable step / supply ramp | 10 us | 5.05 / 2.69 | 5.99 / 6.31 | 4.97 / 4.12 | met |
+| pm_vhi_loop (with and without a capacitor) | 60 deg | 69.0, 72.5 | 72.5, 75.5 | 65.8, 69.4 | met |
+| start_cgen, enable step / supply ramp | 10 us | 10.95 / 9.75 | 12.57 / 11.48 | 9.77 / 8.23 | open |
+| start_ptat, enable step / supply ramp | 10 us | 5.31 / 3.67 | 5.87 / 4.12 | 5.38 / 2.04 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
-| wake_after_start (project's own), enable step / supply ramp | 15 us | 11.94 / 0.66 | 14.14 / 12.60 | 11.04 / -0.15 | met |
-| wake_pairs_start (project's own), periods passed in bias_start's enable step / ramp | 2 % | 0.16 / 7246 | 0.24 / 0.03, and 30.3 at 1.32 V | 0.04 / 7828 | open |
+| wake_after_start (project's own), enable step / supply ramp | 15 us | 13.20 / 12.06 | 14.35 / 13.22 | 12.80 / -2.70 | met |
+| wake_pairs_start (project's own), periods passed in bias_start's enable step / ramp | 2 % | 0.058 / 0.094 | 0.018 / 0.087, and 0.066 at 1.32 V | 0.036 / 0.061 | met |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
-| leak_shift (project's own) | 0.5 % | 0.115 | 0.191 | 0.058 | met |
+| leak_shift (project's own) | 0.5 % | 0.116 | 0.192 | 0.058 | met |
 | ptat_loop_gain (project's own), ΔVBE / VBE/R loop | 40 dB | 56.7 / 51.5 | 58.4 / 53.4 | 45.6 / 51.4 | met |
 
-code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, 3.4 to 7.3 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 10 (ff), 14 (tt) and 15 codes (ss) at the equation's own step per code. At tt its needed code without mismatch is 49.6, where the trim bench lands on code 63 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). The ranges above are therefore no production trim window.
+code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, and at tt a needed code of 49.6 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). That is 3.7 to 7.6 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 11 (ff), 15 (tt) and 16 codes (ss) at the equation's own step per code, and the trim bench lands on code 64 at tt. The ranges above are therefore no production trim window.
 
-bias_good rises once the PTAT cell's gz kick has ended and v_hi leads the divider's midpoint, v_mid, by about 25 mV. It falls with en, or when a quarter of I_dis drops below an eighth of I_Z, and a fall clears its latch, which sets again only on the midpoint test. The wake gate therefore opens on a swing of two thirds or more of its final value, with the oscillator below its final frequency, and every pair that it passes in bias_start's cases at the three corners is within 0.09 % of the final frequency (wake_pairs_start). On a slow supply ramp bias_good rises near 0.9 V, because both of its tests are ratios: on the 20 us ramp at ff ready rises at 0.89 V, before the supply passes 1.069 V, which gives the negative wake time, and on a 100 us ramp at ss the gate passes pairs 5.4 % off (slow_ramp_wake, on the pending list). The discharge current needs 11.0 and 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. These figures come from `signoff sim` of bias_start on commit 6149631 (Design failures, bias_good before the bias is final), and the table above is from before that change. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, every pvt point at tt and two at ss, and trimstep's run at ss, code 1. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
+bias_good rises once the PTAT cell's gz kick has ended and v_hi leads the divider's midpoint, v_mid, by about 25 mV. It falls with en, or when a quarter of I_dis drops below an eighth of I_Z, and a fall clears its latch, which sets again only on the midpoint test. The wake gate therefore opens on a swing of two thirds or more of its final value, with the oscillator below its final frequency, and every pair that it passes in bias_start's cases at the three corners is within 0.1 % of the final frequency (wake_pairs_start). On a slow supply ramp bias_good rises near 0.9 V, because both of its tests are ratios: on the 20 us ramp at ff ready rises at 0.89 V, before the supply passes 1.069 V, which gives the negative wake time, and on a 100 us ramp at ss the gate passes pairs 5.4 % off (slow_ramp_wake, on the pending list; Design failures, bias_good before the bias is final). The discharge current needs 10.9 and 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, one pvt point at tt (1.32 V) and two at ss (1.2 and 1.32 V), and trimstep's two runs at ss. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
-The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.6 to 2.3 % above that at 1.2 V at every corner, a supply dependence that is not yet traced to its device.
+The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.16 to 0.77 % above that at 1.2 V. Part of that is the v_hi buffer's offset, which grows by 1.3 mV from 1.2 to 1.08 V at 85 C at tt as its pass device loses headroom, and would alone raise f by about 0.7 % (transients of the bias blocks to 40 us on the cells of commit 264d590, outside the benches); the rest is not traced.
 
 ![osc at typical](doc/osc_tt.png)
 
-The plot is the osc bench at tt_27C_1v20 from `.ci/run` on commit 060d177, drawn by `python3 -m lasosc.plot`.
+The plot is the osc bench at tt_27C_1v20 from `.ci/run` on commit 264d590, drawn by `python3 -m lasosc.plot`.
 
 ## Use
 
