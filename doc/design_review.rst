@@ -397,7 +397,7 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
      - On a slow supply ramp every test is a ratio, so bias_good rises on the swing that a supply near 0.9 V allows, and the gate passes pairs at the wrong frequency as the supply rises further.
      - blocks row 4 on slow ramps
      - Open. It needs an absolute headroom test, such as a replica of the i_th source at a low drain voltage.
-     - slow_ramp_wake on the pending list (open: 5.36 % on the 100 us ramp, bias_start's deck run outside the benches on commit 6149631).
+     - slow_ramp_wake on the pending list (open: 6.18 % on the 100 us ramp, bias_start's deck run outside the benches).
    * - K4
      - At ss, -20 C the PMOS switch sees little gate drive near the end of the kick, when gz is near 0.5 V.
      - erodes the start-up time
