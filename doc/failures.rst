@@ -145,7 +145,7 @@ Offset of the v_hi buffer after its tail doubled
 
 With its tail doubled to 2 uA, the v_hi buffer's 2/2 um mirror loads ran at 1 uA per square against the pass device's 0.5. The buffer's systematic offset (v_hi less i_th) went from -2.63 to +0.91 mV at tt, 27 C, 1.2 V, and its drift to 85 C, 1.08 V, where the pass device has about 0.3 V of headroom, turned from -3.46 to +1.80 mV, so that the swing there grew by 1.4 % where it had shrunk by 1.4 % (transients of the bias blocks to 40 us at code 64 on commits 013c007 and 6149631, outside the benches). f at code 64 fell from 1.0031 to 0.98485 MHz at tt (osc), and the clean-clone .ci/run on commit c3122fb ended SIGNOFF FAIL on trimmed_pvt: 3.26, 4.23 and 1.97 % at tt, ss and ff against 4 %, met before at 1.53, 1.69 and 1.61 %, the worst points at 85 C, 1.08 V.
 
-Loads of 4/2 um restored the density and the drift (-2.46 mV at 27 C, 1.2 V and -4.23 mV at 85 C, 1.08 V), and trimmed_pvt came back to 1.66, 1.77 and 1.61 % (.ci/run on a clean clone of commit 33ff6bd). That run's code_margin samples spread over 29.8 to 81.5 codes, against 35.8 to 62.2 at tt before: at twice the current the loads' transconductance is about 3.5 times the degenerated input pair's, so their threshold mismatch reaches the input nearly twice as strongly. `make budget` with 12 seeds at tt (outside CI) gave the sigma of f for the swing group and for all devices as 1.88 and 2.43 % on commit 013c007 and 2.46 and 3.51 % with the 4/2 um loads. Loads of 8/4 um keep the density with four times the area and give 1.67 and 2.82 % (root sum of squares 2.74 %, against 2.89 % on commit 013c007), with the offset at -2.22 mV at 27 C, 1.2 V and -3.94 mV at 85 C, 1.08 V, and pm_vhi 65.8 to 75.5 degrees (`signoff sim` of stability at each corner on commit 264d590). The clean-clone .ci/run on commit 264d590 gives trimmed_pvt 1.56, 1.93 and 1.31 % at tt, ss and ff, code_margin's samples 34.2 to 74.8 codes, and f at code 64 of 1.0003 MHz at tt.
+Loads of 4/2 um restored the density and the drift (-2.46 mV at 27 C, 1.2 V and -4.23 mV at 85 C, 1.08 V), and trimmed_pvt came back to 1.66, 1.77 and 1.61 % (.ci/run on a clean clone of commit 33ff6bd). That run's code_margin samples spread over 29.8 to 81.5 codes, against 35.8 to 62.2 at tt before: at twice the current the loads' transconductance is about 3.5 times the degenerated input pair's, so their threshold mismatch reaches the input nearly twice as strongly. `python3 -m benches.budget --samples 12` at tt (outside CI) gave the sigma of f for the swing group and for all devices as 1.88 and 2.43 % on commit 013c007 and 2.46 and 3.51 % with the 4/2 um loads. Loads of 8/4 um keep the density with four times the area and give 1.67 and 2.82 % (root sum of squares 2.74 %, against 2.89 % on commit 013c007), with the offset at -2.22 mV at 27 C, 1.2 V and -3.94 mV at 85 C, 1.08 V, and pm_vhi 65.8 to 75.5 degrees (`signoff sim` of stability at each corner on commit 264d590). The clean-clone .ci/run on commit 264d590 gives trimmed_pvt 1.56, 1.93 and 1.31 % at tt, ss and ff, code_margin's samples 34.2 to 74.8 codes, and f at code 64 of 1.0003 MHz at tt.
 
 High-threshold buffer
 ---------------------
