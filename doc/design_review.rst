@@ -368,6 +368,11 @@ The last column gives each case's state after the rebuilt PTAT cell, from `.ci/r
      - blocks wake_pairs
      - bias_good waits for the gz kick's end and v_hi above v_mid (K1 to K6).
      - bias_start, wake_pairs_start (met at every corner, 0.018 to 0.094 %).
+   * - 33
+     - On the 20 us ramp at ff, ready pulsed on a fast clk burst below 1.069 V, and the documents called its edge the wake time.
+     - misleading documents
+     - Claims narrowed to the supply range.
+     - README (done).
 
 Change: bias_good waits for the kick and the midpoint
 -----------------------------------------------------
@@ -386,7 +391,7 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
    * - K1
      - At ss, -20 C, 1.08 V the kick lets go at about half of I_Z. With the swing at a quarter of its final value, v_hi can lead v_mid by the 25 mV while the oscillator runs at about 2.6 times its final frequency, and the 16 masked half-periods end before the bias settles.
      - blocks row 4
-     - No timer was added, because wake_after_start leaves no room for one. The midpoint is taken from the divider's present swing, and the switch keeps the divider's top close to I_Z's own value, so that the oscillator runs below its final frequency while the gate counts.
+     - No timer was added, because wake_after_start leaves no room for one. The midpoint is taken from the divider's present swing, and the switch keeps the divider's top close to I_Z's own value, so that, with the supply at 1.069 V or more, the oscillator runs below its final frequency while the gate counts.
      - bias_start at every corner and at ss, 1.32 V, row wake_pairs_start (met: worst passed pair 0.094 % at tt, 0.087 % at ss, 0.066 % at ss, 1.32 V, 0.061 % at ff).
    * - K2
      - V_lo is 50 to 105 mV higher at -20 C than at 85 C. If v_hi is clipped below the divider's top at ss, -20 C, 1.08 V, the midpoint test never passes and the oscillator stays in reset.
@@ -407,7 +412,7 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
      - bias_good at 10 us plus 16 half-periods of 0.52 us puts ready at 18.3 us, past the plan's 15 us and inside the specification's 20 us.
      - erodes the wake margin
      - The project's row wake_after_start holds 15 us at every corner.
-     - bias_start, row wake_after_start (met: 13.20, 14.35 and 12.80 us after an enable step at tt, ss and ff; 12.06, 13.22 and -2.70 us on the 20 us ramp, the last with ready before the supply reached 1.069 V, as K3).
+     - bias_start, row wake_after_start (met: 13.20, 14.35 and 12.80 us after an enable step at tt, ss and ff; 12.06, 13.22 and -2.70 us on the 20 us ramp; the last is the edge of a pulse of ready with the supply near 0.89 V, as K3, and ready rises for good after the supply passes 1.069 V).
    * - K6
      - The comparator's 1 um2 input devices give 14 mV of 3-sigma offset against a 25 mV lead.
      - erodes the lead

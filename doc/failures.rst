@@ -124,14 +124,14 @@ The plan's test, v_hi within 10 mV of the divider's top with the current test, w
 3. A gz kick that lands on a copy of I_P, through a clamp diode of 4.8 times the VBE/R device at twelve times I_P, and a kick comparator with 30 units instead of 20, each in bias-block transients at the three corners. I_Z still overshot, to 140 to 188 % with the clamp and 105 to 121 % with 30 units, then fell to between 45 and 85 %, and came back no faster.
 4. A switch that ties the node of gz's compensation capacitor to gz while the kick runs, with the v_hi buffer's tail doubled. Without it the 15 pF capacitor, left behind the 78 kohm zero resistor by the kick's fast edge, discharges into gz once the kick lets go, and that is what drops I_Z to 58 %. With the switch I_Z falls to no less than 88 %, but it overshoots to 134 to 168 % first, I_dis settles no faster (12.8 us at ss in bias-block transients), and the estimated ready is 15.2 us (tt), 15.6 us (ss) and 14.2 us (ff), with I_dis at 45 % when bias_good rises at ss.
 
-The kept fix does not wait for the bias to be final. It lets the gate open only on a swing and currents from which the oscillator runs slow rather than fast, so that the 16 half-periods that the gate masks cover the rest of the settling.
+The kept fix does not wait for the bias to be final. With the supply at 1.069 V or more, it lets the gate open only on a swing and currents from which the oscillator runs slow rather than fast, so that the 16 half-periods that the gate masks cover the rest of the settling.
 
 - cur_ok is held false while the PTAT cell's gz kick runs (zk high), which ends when twenty DAC units of I_Z exceed one unit of I_P, at 50 to 80 % of the final I_Z. Two currents near zero no longer read as a pass.
 - The latch is set by v_hi leading the divider's midpoint (v_mid) by the same built-in 25 mV, instead of v_lo. After a flicker of cur_ok it sets again only on a swing above about two thirds of the divider's present swing.
 - The switch of trial 4 stays, as a PMOS of 0.5/2 um. Without a switch, a bias-block transient at ss, 1.32 V released with I_Z at 44 % and the estimated pairs 28 % off. With 1/0.5 um the kick drove I_Z to three times its final value and ready came 14.88 us after enable at ss, 1.08 V, against 14.43 us with 0.5/2 um, 14.49 us with 0.3/4 um and 14.59 us with 0.5/1 um (whole circuit, bias_start's deck).
 - The v_hi buffer's tail is doubled, to 2 uA, with 187 kohm of degeneration a side that keeps its transconductance, so v_hi slews at about 0.9 V/us. With the old tail ready came 15.31 us after enable at ss, 1.08 V (`signoff sim` of bias_start). Its mirror loads are 8/4 um, at the pass device's current density (Offset of the v_hi buffer after its tail doubled).
 
-The clean-clone .ci/run on commit 264d590 gives the worst pair that the wake gate passes as 0.058 % (enable step) and 0.094 % (20 us ramp) at tt, 0.018 % and 0.087 % at ss with 0.066 % after an enable step at 1.32 V, and 0.036 % and 0.061 % at ff. ready rises 13.20 and 12.06 us after the start at tt, 14.35 and 13.22 us at ss, and 12.80 and -2.70 us at ff, where ready comes at 0.89 V on the ramp, before the supply passes 1.069 V. bias_start's deck of that run with a 1 us ramp instead (runs outside the benches) passes pairs 0.093 % off at tt with ready 15.67 us after the supply passes 1.069 V, and 0.087 % off at ss, 1.08 V with ready at 17.67 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us, the same deck) ready still rises at about 1.00 V, 6.8 us before the supply reaches 1.069 V, and the gate passes pairs 6.18 % off, because every test of bias_good is a ratio; that case stays on the pending list.
+The clean-clone .ci/run on commit 264d590 gives the worst pair that the wake gate passes as 0.058 % (enable step) and 0.094 % (20 us ramp) at tt, 0.018 % and 0.087 % at ss with 0.066 % after an enable step at 1.32 V, and 0.036 % and 0.061 % at ff. ready rises 13.20 and 12.06 us after the start at tt, 14.35 and 13.22 us at ss, and 12.80 and -2.70 us at ff. On that ramp, with the supply near 0.89 V, ready is high for a fraction of a microsecond while clk runs at many times its final frequency, then falls, and rises for good only after the supply has passed 1.069 V; -2.70 us is the edge of that pulse. The pairs above are those passed with the supply at 1.069 V or more. bias_start's deck of that run with a 1 us ramp instead (runs outside the benches) passes pairs 0.093 % off at tt with ready 15.67 us after the supply passes 1.069 V, and 0.087 % off at ss, 1.08 V with ready at 17.67 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us, the same deck) ready still rises at about 1.00 V, 6.8 us before the supply reaches 1.069 V, and the gate passes pairs 6.18 % off, because every test of bias_good is a ratio; that case stays on the pending list.
 
 In 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V (seeds 1 to 40, runs outside the benches on the cells of commit 264d590), ngspice flipped bias_good's latch with no input in seeds 20 and 32 at the deck's own time steps, and bias_good pulsed high for 6.3 and 10.8 ns with v_hi 400 mV below v_mid; in seed 15 it pulsed for 14 ns with v_hi 36 mV above v_mid. The same three decks with time steps of 2 ns or less have one clean rise each, as seed 12 had on commit 6149631. In the whole circuit such a pulse would release the sequencer's reset for some ns, and its fall clears the wake gate's count again, as any fall of bias_good does. No simulator option was changed for it.
 
