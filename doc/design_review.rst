@@ -412,7 +412,7 @@ bias_good's current test is held false while the PTAT cell's gz kick runs, its l
      - bias_good at 10 us plus 16 half-periods of 0.52 us puts ready at 18.3 us, past the plan's 15 us and inside the specification's 20 us.
      - erodes the wake margin
      - The project's row wake_after_start holds 15 us at every corner.
-     - bias_start, row wake_after_start (met: 13.20, 14.35 and 12.80 us after an enable step at tt, ss and ff; 12.06, 13.22 and -2.70 us on the 20 us ramp; the last is the edge of a pulse of ready with the supply near 0.89 V, as K3, and ready rises for good after the supply passes 1.069 V).
+     - bias_start, row wake_after_start (met: 13.20, 14.35 and 12.80 us after an enable step at tt, ss and ff; 12.06, 13.22 and -2.70 us on the 20 us ramp; the last is the edge of a 0.17 us pulse of ready with the supply at 0.89 V, as K3, and ready rises for good 10.98 us after the supply passes 1.069 V, read from the ff ramp's raw file of `.ci/run` on a clean clone of commit fa2f42f).
    * - K6
      - The comparator's 1 um2 input devices give 14 mV of 3-sigma offset against a 25 mV lead.
      - erodes the lead

@@ -76,7 +76,7 @@ The figures come from `.ci/run` on a clean clone of commit 264d590, all from tra
 | start_cgen, enable step / supply ramp | 10 us | 10.95 / 9.75 | 12.57 / 11.48 | 9.77 / 8.23 | open |
 | start_ptat, enable step / supply ramp | 10 us | 5.31 / 3.67 | 5.87 / 4.12 | 5.38 / 2.04 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met |
-| wake_after_start (project's own), enable step / supply ramp | 15 us | 13.20 / 12.06 | 14.35 / 13.22 | 12.80 / -2.70, the edge of a pulse of ready below 1.069 V (below); ready rises for good after the supply passes 1.069 V, a rise the bench does not time | met |
+| wake_after_start (project's own), enable step / supply ramp | 15 us | 13.20 / 12.06 | 14.35 / 13.22 | 12.80 / -2.70, the edge of a 0.17 us pulse of ready at 0.89 V (below); ready rises for good 10.98 us after the supply passes 1.069 V, a rise the bench does not time | met |
 | wake_pairs_start (project's own), periods passed in bias_start's enable step / ramp, the ramp's from 1.069 V | 2 % | 0.058 / 0.094 | 0.018 / 0.087, and 0.066 at 1.32 V | 0.036 / 0.061 | met |
 | no_reset_in_run (project's own) | 0 | 0 | 0 | 0 | met |
 | leak_shift (project's own) | 0.5 % | 0.116 | 0.192 | 0.058 | met |
@@ -84,7 +84,7 @@ The figures come from `.ci/run` on a clean clone of commit 264d590, all from tra
 
 code_margin's codes come from the frequency equation, which takes the comparator's hysteresis and latency at their design values. At code 64 with no mismatch the equation gives 1.0607, 1.0325 and 1.0527 MHz at tt, ss and ff, and at tt a needed code of 49.6 (`signoff sim signoff/lasosc.toml mismatch --samples 0` at each corner on commit e56c765). That is 3.7 to 7.6 % above the whole circuit at the same code (function_corners above), so its needed codes sit below the transistor trim, by about 11 (ff), 15 (tt) and 16 codes (ss) at the equation's own step per code, and the trim bench lands on code 64 at tt. The ranges above are therefore no production trim window.
 
-bias_good rises once the PTAT cell's gz kick has ended and v_hi leads the divider's midpoint, v_mid, by about 25 mV. It falls with en, or when a quarter of I_dis drops below an eighth of I_Z, and a fall clears its latch, which sets again only on the midpoint test. With the supply at 1.069 V or more, the wake gate therefore opens on a swing of two thirds or more of its final value, with the oscillator below its final frequency, and every pair that it passes in bias_start's cases at the three corners is within 0.1 % of the final frequency (wake_pairs_start). Below 1.069 V neither holds, because both of bias_good's tests are ratios. On the 20 us ramp at ff, with the supply near 0.89 V, ready is high for a fraction of a microsecond while clk runs at many times its final frequency, then falls, and it rises for good only after the supply has passed 1.069 V. The negative wake time is the edge of that pulse, so ready must not be used as a clock-valid signal before the supply is in range. On a 100 us ramp at ss the gate opens before the supply reaches 1.069 V and passes pairs 6.2 % off (slow_ramp_wake, on the pending list; Design failures, bias_good before the bias is final). The discharge current needs 10.9 and 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, one pvt point at tt (1.32 V) and two at ss (1.2 and 1.32 V), and trimstep's two runs at ss. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
+bias_good rises once the PTAT cell's gz kick has ended and v_hi leads the divider's midpoint, v_mid, by about 25 mV. It falls with en, or when a quarter of I_dis drops below an eighth of I_Z, and a fall clears its latch, which sets again only on the midpoint test. With the supply at 1.069 V or more, the wake gate therefore opens on a swing of two thirds or more of its final value, with the oscillator below its final frequency, and every pair that it passes in bias_start's cases at the three corners is within 0.1 % of the final frequency (wake_pairs_start). Below 1.069 V neither holds, because both of bias_good's tests are ratios. On the 20 us ramp at ff, with the supply at 0.89 V, ready is high for 0.17 us while clk gives six pulses 28 to 29 ns apart, about 34 times its final 1.0147 MHz, then falls, and it rises for good 10.98 us after the supply passes 1.069 V (the ff ramp's raw file of `.ci/run` on a clean clone of commit fa2f42f, whose cells are those of 264d590). The negative wake time is the edge of that pulse, so ready must not be used as a clock-valid signal before the supply is in range. On a 100 us ramp at ss the gate opens before the supply reaches 1.069 V and passes pairs 6.2 % off (slow_ramp_wake, on the pending list; Design failures, bias_good before the bias is final). The discharge current needs 10.9 and 12.6 us after enable at tt and ss to come within 1 % (start_cgen), because at ss g1 and g3 rise together through R1 for about 6 us after v_hi comes up. Warm runs whose operating point needed a failed stepping ran from an enable step instead, as the pvt and trimstep logs say: at -20 C, one pvt point at tt (1.32 V) and two at ss (1.2 and 1.32 V), and trimstep's two runs at ss. CI stays over its 30 minutes and 150 CPU-minutes (Design failures, CI time). The mismatch budget by contributor is in the Mismatch budget document.
 
 The mobility exponent was fitted by `make tables` from a 10 by 10 um sg13_lv_nmos over -20 to 85 C. The square-law factor gives 2.19 at every process corner (2.195, 2.190, 2.200 at tt, ss, ff), and the current at a fixed 280 mV overdrive gives 1.85. The design uses a purely PTAT V_R1 and a constant swing (p1 = 1, p2 = 0), and the trimmed_pvt figures above show what that leaves: the frequency falls at both ends of the temperature range. At 85 C the frequency at 1.08 V sits 0.16 to 0.77 % above that at 1.2 V. Part of that is the v_hi buffer's offset, which grows by 1.3 mV from 1.2 to 1.08 V at 85 C at tt as its pass device loses headroom, and would alone raise f by about 0.7 % (transients of the bias blocks to 40 us on the cells of commit 264d590, outside the benches); the rest is not traced.
 
