@@ -131,7 +131,7 @@ The kept fix does not wait for the bias to be final. With the supply at 1.069 V 
 - The switch of trial 4 stays, as a PMOS of 0.5/2 um. Without a switch, a bias-block transient at ss, 1.32 V released with I_Z at 44 % and the estimated pairs 28 % off. With 1/0.5 um the kick drove I_Z to three times its final value and ready came 14.88 us after enable at ss, 1.08 V, against 14.43 us with 0.5/2 um, 14.49 us with 0.3/4 um and 14.59 us with 0.5/1 um (whole circuit, bias_start's deck).
 - The v_hi buffer's tail is doubled, to 2 uA, with 187 kohm of degeneration a side that keeps its transconductance, so v_hi slews at about 0.9 V/us. With the old tail ready came 15.31 us after enable at ss, 1.08 V (`signoff sim` of bias_start). Its mirror loads are 8/4 um, at the pass device's current density (Offset of the v_hi buffer after its tail doubled).
 
-The clean-clone .ci/run on commit 264d590 gives the worst pair that the wake gate passes as 0.058 % (enable step) and 0.094 % (20 us ramp) at tt, 0.018 % and 0.087 % at ss with 0.066 % after an enable step at 1.32 V, and 0.036 % and 0.061 % at ff. ready rises 13.20 and 12.06 us after the start at tt, 14.35 and 13.22 us at ss, and 12.80 and -2.70 us at ff. On that ramp, with the supply at 0.89 V, ready is high for 0.17 us while clk gives six pulses 28 to 29 ns apart, about 34 times its final 1.0147 MHz, then falls, and rises for good 10.98 us after the supply passes 1.069 V; -2.70 us is the edge of that pulse. At tt and ss ready rises once on the ramp (the ramps' raw files of `.ci/run` on a clean clone of commit fa2f42f, whose cells are those of 264d590). The pairs above are those passed with the supply at 1.069 V or more. bias_start's deck of the run on 264d590 with a 1 us ramp instead (runs outside the benches) passes pairs 0.093 % off at tt with ready 15.67 us after the supply passes 1.069 V, and 0.087 % off at ss, 1.08 V with ready at 17.67 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us, the same deck) ready still rises at about 1.00 V, 6.8 us before the supply reaches 1.069 V, and the gate passes pairs 6.18 % off, because every test of bias_good is a ratio; that case stays on the pending list.
+The clean-clone .ci/run on commit 264d590 gives the worst pair that the wake gate passes as 0.058 % (enable step) and 0.094 % (20 us ramp) at tt, 0.018 % and 0.087 % at ss with 0.066 % after an enable step at 1.32 V, and 0.036 % and 0.061 % at ff. ready rises 13.20 and 12.06 us after the start at tt, 14.35 and 13.22 us at ss, and 12.80 and -2.70 us at ff, where -2.70 us is the edge of a pulse of ready with the supply at 0.89 V, below the range (the README's paragraph on bias_good gives the pulse and the rise that stays); at tt and ss ready rises once on the ramp (the ramps' raw files of `.ci/run` on a clean clone of commit fa2f42f, whose cells are those of 264d590). The pairs above are those passed with the supply at 1.069 V or more. bias_start's deck of the run on 264d590 with a 1 us ramp instead (runs outside the benches) passes pairs 0.093 % off at tt with ready 15.67 us after the supply passes 1.069 V, and 0.087 % off at ss, 1.08 V with ready at 17.67 us: within the specification's 20 us, past the project's 15 us, which bias_start does not judge on this ramp. On the 100 us ramp of slow_ramp_wake (ss, -20 C, to 1.08 V, run to 130 us, the same deck) ready still rises at about 1.00 V, 6.8 us before the supply reaches 1.069 V, and the gate passes pairs 6.18 % off, because every test of bias_good is a ratio; that case stays on the pending list.
 
 In 40 mismatch samples of the bias blocks from an enable step at ss, -20 C, 1.08 V (seeds 1 to 40, runs outside the benches on the cells of commit 264d590), ngspice flipped bias_good's latch with no input in seeds 20 and 32 at the deck's own time steps, and bias_good pulsed high for 6.3 and 10.8 ns with v_hi 400 mV below v_mid; in seed 15 it pulsed for 14 ns with v_hi 36 mV above v_mid. The same three decks with time steps of 2 ns or less have one clean rise each, as seed 12 had on commit 6149631. In the whole circuit such a pulse would release the sequencer's reset for some ns, and its fall clears the wake gate's count again, as any fall of bias_good does. No simulator option was changed for it.
 
